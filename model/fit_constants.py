@@ -1,0 +1,77 @@
+"""Fits the decoder constants of namib-sense once, on the nominal typical model, and writes them.
+
+Runs the `core` bench (bias + core, all 18 DEM states, no mismatch) at the tt corner over -40..125 C with
+`signoff sim`, takes the mean dVBE and VBE0 at each temperature, and fits
+    mu = alpha0 dVBE / (alpha0 dVBE + VBE0)        (alpha0: the value that makes mu most linear in T)
+    T  = A mu + B + c0 u^2 + c1 u^3,  u = mu - mu_ref
+Writes model/namib/constants.json (generated: it names this script, the bench, the corner and the date).
+Run from the project root:  python3 model/fit_constants.py
+"""
+import datetime
+import json
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+from scipy.optimize import minimize_scalar
+
+TEMPS = [-40, -25, -10, 5, 20, 35, 50, 65, 80, 95, 110, 125]
+CONFIG = "signoff/namib.toml"
+
+
+def core_point(t):
+    out = subprocess.run(["signoff", "sim", CONFIG, "core", "--corner", "tt", "--at", f"temp={t}"],
+                         capture_output=True, text=True)
+    text = out.stdout + out.stderr
+    log = os.path.join("build/signoff/namib.sim.core/spec/core", f"tt_temp_{float(t)}", "run.log")
+    if os.path.exists(log):
+        text += open(log).read()
+    m1 = re.search(r"dvbe_mean_mv\s*=\s*([-0-9.e+]+)", text)
+    m2 = re.search(r"vbe0_v\s*=\s*([-0-9.e+]+)", text)
+    if out.returncode != 0 or not m1 or not m2:
+        sys.exit(f"fit_constants: the core bench failed at {t} C:\n{text[-2000:]}")
+    return float(m1.group(1)) * 1e-3, float(m2.group(1))
+
+
+def main():
+    pts = [core_point(t) for t in TEMPS]
+    dvbe = np.array([p[0] for p in pts])
+    vbe0 = np.array([p[1] for p in pts])
+    t = np.array(TEMPS, float)
+
+    def nonlin(alpha):
+        mu = alpha * dvbe / (alpha * dvbe + vbe0)
+        return float(np.std(np.polyval(np.polyfit(mu, t, 1), mu) - t))
+
+    alpha0 = minimize_scalar(nonlin, bounds=(3, 30), method="bounded").x
+    mu = alpha0 * dvbe / (alpha0 * dvbe + vbe0)
+    a, b = np.polyfit(mu, t, 1)
+    mu_ref = float(np.mean(mu))
+    u = mu - mu_ref
+    resid = t - (a * mu + b)
+    coef = np.linalg.lstsq(np.vstack([u ** 2, u ** 3]).T, resid, rcond=None)[0]
+    fit = a * mu + b + coef[0] * u ** 2 + coef[1] * u ** 3
+    out = {
+        "generated_by": "model/fit_constants.py",
+        "source": "bench core (bias + core, 18 DEM states, no mismatch), corner tt, signoff sim",
+        "date": datetime.date.today().isoformat(),
+        "temps_c": TEMPS,
+        "dvbe_v": [round(float(x), 9) for x in dvbe],
+        "vbe0_v": [round(float(x), 9) for x in vbe0],
+        "alpha0": float(alpha0),
+        "a": float(a),
+        "b": float(b),
+        "mu_ref": mu_ref,
+        "corr": [float(coef[0]), float(coef[1])],
+        "fit_residual_max_c": float(np.max(np.abs(fit - t))),
+    }
+    with open("model/namib/constants.json", "w") as f:
+        json.dump(out, f, indent=1)
+        f.write("\n")
+    print(f"alpha0 = {alpha0:.4f}, A = {a:.3f}, B = {b:.3f}, fit residual {out['fit_residual_max_c']:.4f} C")
+
+
+if __name__ == "__main__":
+    main()

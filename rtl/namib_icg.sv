@@ -1,0 +1,15 @@
+// namib_icg: clock gate of namib_ctrl (always-on part).
+
+`timescale 1ns/1ps
+
+// Latch-based clock gate; maps to sg13g2_lgcp_1 when SG13G2_CELLS is defined (synthesis).
+module namib_icg (input logic clk, input logic en, output logic gclk);
+`ifdef SG13G2_CELLS
+    sg13g2_lgcp_1 u_cg (.GCLK(gclk), .CLK(clk), .GATE(en));
+`else
+    logic en_l;
+    always_latch if (!clk) en_l = en;
+    assign gclk = clk & en_l;
+`endif
+endmodule
+
