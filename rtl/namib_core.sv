@@ -15,8 +15,8 @@ module namib_core #(
     output logic [15:0] res,
     output logic        busy_o
 );
-    typedef enum logic [2:0] {OFF = 3'd0, WAKE = 3'd1, DECIDE = 3'd2, CONVERT = 3'd3, DONE = 3'd4} state_t;
-    state_t st, st_n;
+    localparam logic [2:0] OFF = 3'd0, WAKE = 3'd1, DECIDE = 3'd2, CONVERT = 3'd3, DONE = 3'd4;
+    logic [2:0] st, st_n;       // codes 5..7 are unused and go to OFF
     logic [3:0] sl, sl_n;        // slot in the cycle
     logic [7:0] cyc, cyc_n;      // cycle in the state (WAKE: slot count)
     logic [3:0] ptr, ptr_n;      // DEM pointer

@@ -158,6 +158,17 @@ module tb_namib_ctrl;
         check(pda == 1 && busy == 0 && valid == 0, "pd with clk stopped: pda high");
         #(TCLK*3) clk_en = 1; #(TCLK*10) pd = 0;
         bias_pct = 45; check_conversion("after stopped-clock pd (p=0.45)");
+        // second review, case 3: an unused state code (as a bad power-up could leave) goes to OFF, then WAKE
+        #(TCLK*16*20);
+        @(posedge clk); #10;
+        force dut.u_core.st = 3'd6;
+        @(posedge clk); #10;
+        release dut.u_core.st;                 // the code stays until the next clock edge
+        @(posedge clk); #10;
+        check(dut.u_core.st == 3'd0 && busy == 0, "unused state code -> OFF");
+        @(posedge clk); #10;
+        check(dut.u_core.st == 3'd1 && busy == 0, "OFF -> WAKE");
+        bias_pct = 55; check_conversion("after an unused state (p=0.55)");
         check(r1_fail == 0, $sformatf("R1: one unit to the BJT not sensed as vbe0 (%0d bad cycles)", r1_fail));
         check(ovl_fail == 0, $sformatf("phases non-overlapping (%0d bad)", ovl_fail));
         check(comp_fail == 0, $sformatf("complements (%0d bad)", comp_fail));

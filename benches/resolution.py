@@ -1,0 +1,481 @@
+#!/usr/bin/env python3
+"""resolution: rms temperature noise of one 162-cycle conversion, ESTIMATED (row `resolution`).
+
+ngspice devices are silent in transient, so this bench does not simulate a noisy conversion. It writes one
+deck (bias + core + OTA1 + OTA2 at the run's corner and temperature, one ngspice session), takes .noise
+spectra of the nodes whose voltage the switched-capacitor loop samples, and carries each one through the
+sampling instants and the decimation weights in Python:
+
+    X = D / sum(w),  w_n = N - n + 1.  An error charge dQ_n entering int1 in cycle n moves X by
+        dX = sum_n w_n dQ_n / (sum_n w_n * Cfb * VBE0)        (the loop balances weighted charge)
+    An error dy2_n entering int2 (volts of y2 step) moves X by
+        dX = sum_n dy2_n / (c * g * sum_n w_n),  c = C2in / Cint2,  g = 2 Cfb VBE0 / Cint1 = VBE0 / 4
+    (int2 sums y1, and its final state is bounded: int2's errors are shaped by int1's gain).
+    Every term is written as an equivalent error v_n of dVBE (volts), dX = (k / VBE0) sum w_n v_n / sum w,
+    or directly as dy2_n for int2.
+
+For a noise v(t) of one-sided density S(f) sampled at instants t_n with coefficients a_n:
+    var(sum a_n v(t_n)) = integral_0^inf S(f) |sum_n a_n exp(j 2 pi f t_n)|^2 df
+integrated on a fine grid up to 20 fs (by FFT: the sums are periodic in fs), and above it with |.|^2 replaced by its mean sum(a_n^2).
+This keeps the 1/f part honest: the chopped OTA1 gets a_n = w_n chop_n, whose sum and first moment vanish,
+so its 1/f noise drops out; unchopped terms (core, int2) keep theirs down to F_LO = 0.1 Hz.
+
+T: dT/dX of the decoder (namib.decoder, nominal constants) at the run's X. Quantisation: the behavioural
+model (namib.modulator.run) over a fine sweep of X around the run's X; it is deterministic, not noise, and
+is itemised (quant_mk) and added in rms to the noise (res_est_mk); res_noise_mk is the noise alone.
+
+Prints name = number lines; exits non-zero when ngspice or any parse fails. Files only in SIGNOFF_DIR.
+"""
+import math
+import os
+import subprocess
+import sys
+
+# one thread: the machine's cores are shared, and the sums below are FFTs, not large matrix products
+for _v in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_v, "1")
+
+import numpy as np  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+from namib import decoder, modulator, sequences as seq  # noqa: E402
+
+KB = 1.380649e-23
+CU = 250e-15                      # unit MIM capacitor (nominal; the cap corner moves it by a few %)
+CS = 12 * CU                      # sampling capacitor, a side
+CFB = {False: 2 * CU, True: 4 * CU}
+CTOP = 16 * CU                    # all of Cs, Cfb (k1 pair) and the k2 pair hang on the top-plate node
+CINT1 = {False: 16 * CU, True: 32 * CU}
+C2IN = 1 * CU
+CINT2 = 4 * CU
+T_SLOT = 1.5625e-6
+T_CYC = 16 * T_SLOT               # 25 us, fs = 40 kHz
+T_P1_END = 7 * T_SLOT             # p1 (top-plate switches of int1, int2 output caps) opens at the end of slot 6
+T_P2_END = 15 * T_SLOT            # p2 opens at the end of slot 14
+F_LO = 0.1                        # lowest frequency of the 1/f integrals (10 s of observation)
+F_HI_FINE = 20 / T_CYC            # fine grid up to 20 fs
+
+DECK = r"""* resolution: noise spectra of what the modulator samples (written by benches/resolution.py)
+.include {header}
+.include {netlist}
+
+vdd  vdd  0 {{vdd}}
+vpd  pd   0 0
+vpdb pdb  0 {{vdd}}
+* the one AC source .noise needs as its input; not connected to the circuit's noise paths
+vnin nin  0 dc 0 ac 1
+rnin nin  0 1k noisy=0
+
+* real bias: I_u at this corner and temperature sets every gm below
+xb vdd 0 pd pdb vbp vbn vbpc vbnc vcm bias
+
+* ---- core, DEM state pointer 0, swap 0: unit 0 -> QA, units 1..8 -> QB, vbe0 = QB (8 units)
+vd0  dem0  0 {{vdd}}
+vd0b dem0b 0 0
+{demlines}
+vsw  swp  0 0
+vswb swpb 0 {{vdd}}
+xc vdd 0 vbp dem0 dem1 dem2 dem3 dem4 dem5 dem6 dem7 dem8
++ dem0b dem1b dem2b dem3b dem4b dem5b dem6b dem7b dem8b swp swpb vbe0 vbe1 core
+* each sensed node charges one Cs (3 pF) at every sampling instant; vbe0 also the DAC's Cfb when fb = 1.
+* The sampling TGs' resistance is left out: it would narrow the band, so this is the wider (upper) case.
+cv0 vbe0 0 3.5p
+cv1 vbe1 0 3p
+
+* ---- OTA1 in its integrating phase (p2: cf2 = 1, cf1 = 0), chop straight; copy 1 = range k1, copy 2 = k2.
+* Virtual grounds g*: Cs + Cfb + the k2 pair = 16 Cu = 4 pF a side to a low-impedance node (vcm here),
+* Cint1 from each output to the opposite virtual ground, 1 pF load. DC: 100 Mohm (silent) to a buffered
+* copy of the opposite output; CMFB node held through 10 Mohm (silent) by the SC loop's equilibrium.
+vchop  chop  0 {{vdd}}
+vchopb chopb 0 0
+va1 a1 0 0
+va1b a1b 0 {{vdd}}
+va2 a2 0 {{vdd}}
+va2b a2b 0 0
+x1 vdd 0 g1p g1n o1p o1n vcm vbp vbn vbpc vbnc chop chopb a1 a1b a2 a2b ota1
+ct1p g1p vcm 4p
+ct1n g1n vcm 4p
+ci1p o1n g1p 4p
+ci1n o1p g1n 4p
+cl1p o1p 0 1p
+cl1n o1n 0 1p
+rd1p g1p sv1p 100Meg noisy=0
+rd1n g1n sv1n 100Meg noisy=0
+esv1p sv1p 0 o1n 0 1
+esv1n sv1n 0 o1p 0 1
+rcm1 x1.cmc cmr1 10Meg noisy=0
+ecm1 cmr1 0 vol='max(0, min(0.6, v(vbn) + (v(o1p) + v(o1n))/2 - v(vcm)))'
+
+x2 vdd 0 g2p g2n o2p o2n vcm vbp vbn vbpc vbnc chop chopb a1 a1b a2 a2b ota1
+ct2p g2p vcm 4p
+ct2n g2n vcm 4p
+ci2p o2n g2p 8p
+ci2n o2p g2n 8p
+cl2p o2p 0 1p
+cl2n o2n 0 1p
+rd2p g2p sv2p 100Meg noisy=0
+rd2n g2n sv2n 100Meg noisy=0
+esv2p sv2p 0 o2n 0 1
+esv2n sv2n 0 o2p 0 1
+rcm2 x2.cmc cmr2 10Meg noisy=0
+ecm2 cmr2 0 vol='max(0, min(0.6, v(vbn) + (v(o2p) + v(o2n))/2 - v(vcm)))'
+
+* ---- OTA2 in its integrating phase (p1: cf1 = 1, cf2 = 0): C2in = 1 Cu to vcm from each virtual ground,
+* Cint2 = 4 Cu, 0.5 pF load; DC and CMFB held as for OTA1.
+x3 vdd 0 h3p h3n o3p o3n vcm vbp vbn a2 a2b a1 a1b ota2
+ct3p h3p vcm 250f
+ct3n h3n vcm 250f
+ci3p o3n h3p 1p
+ci3n o3p h3n 1p
+cl3p o3p 0 0.5p
+cl3n o3n 0 0.5p
+rd3p h3p sv3p 100Meg noisy=0
+rd3n h3n sv3n 100Meg noisy=0
+esv3p sv3p 0 o3n 0 1
+esv3n sv3n 0 o3p 0 1
+rcm3 x3.cmc cmr3 10Meg noisy=0
+ecm3 cmr3 0 vol='max(0, min(0.6, v(vbn) + (v(o3p) + v(o3n))/2 - v(vcm)))'
+
+.nodeset v(o1p)=0.45 v(o1n)=0.45 v(o2p)=0.45 v(o2n)=0.45 v(o3p)=0.45 v(o3n)=0.45
+.control
+set noaskquit
+* KLU breaks .noise: the sparse solver for the whole session
+option sparse
+op
+let op_vbe0 = v(vbe0)
+let op_vbe1 = v(vbe1)
+let op_vcm = v(vcm)
+let op_ocm1 = (v(o1p) + v(o1n))/2 - v(vcm)
+let op_ocm2 = (v(o2p) + v(o2n))/2 - v(vcm)
+let op_ocm3 = (v(o3p) + v(o3n))/2 - v(vcm)
+let op_od1 = v(o1p) - v(o1n)
+let op_od3 = v(o3p) - v(o3n)
+print op_vbe0 op_vbe1 op_vcm op_ocm1 op_ocm2 op_ocm3 op_od1 op_od3
+{noises}
+echo resolution_deck_done
+.endc
+.end
+"""
+
+# per-device noise vectors of the core (names as ngspice gives them to the kit's devices in spice/core.sp)
+GROUP_UNIT = "onoise_n.xc.xmu{}.nsg13_lv_pmos"
+GROUP_QA = "onoise_q.xc.xqa{}.qnpn13g2"
+GROUP_QB = "onoise_q.xc.xqb{}.qnpn13g2"
+
+NOISES = [  # (file stem, output node pair)
+    ("core_dv", "v(vbe0,vbe1)"),
+    ("core_v0", "v(vbe0)"),
+    ("ota1_vg_k1", "v(g1p,g1n)"),
+    ("ota1_vg_k2", "v(g2p,g2n)"),
+    ("ota1_out_k1", "v(o1p,o1n)"),
+    ("ota1_out_k2", "v(o2p,o2n)"),
+    ("ota2_vg", "v(h3p,h3n)"),
+]
+
+
+def fail(msg):
+    print(f"resolution: FAILED: {msg}", file=sys.stderr)
+    print("resolution_failed = 1")
+    sys.exit(1)
+
+
+def write_deck(run_dir):
+    dem = []
+    for i in range(1, 9):
+        dem.append(f"vd{i}  dem{i}  0 0")
+        dem.append(f"vd{i}b dem{i}b 0 {{vdd}}")
+    noises = []
+    for k, (stem, node) in enumerate(NOISES):
+        spec_plot = f"noise{2 * k + 1}"
+        if stem == "core_dv":
+            # per-device contributions (the trailing 1 asks for them), grouped by how DEM and swap move them
+            noises.append(f"noise {node} vnin dec 20 {F_LO} 1g 1")
+            noises.append(f"setplot {spec_plot}")
+            noises.append("let su1 = " + GROUP_UNIT.format(0) + "^2")
+            noises.append("let su8 = (" + " + ".join(GROUP_UNIT.format(i) + "^2" for i in range(1, 9)) + ") / 8")
+            noises.append("let sqa = " + " + ".join(GROUP_QA.format(i) + "^2" for i in range(8)))
+            noises.append("let sqb = " + " + ".join(GROUP_QB.format(i) + "^2" for i in range(8)))
+            noises.append("let srest = onoise_spectrum^2 - su1 - 8 * su8 - sqa - sqb")
+            noises.append("wrdata core_groups.txt su1 su8 sqa sqb srest")
+        else:
+            noises.append(f"noise {node} vnin dec 20 {F_LO} 1g")
+        noises.append(f"wrdata {stem}.txt {spec_plot}.onoise_spectrum")
+    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                       demlines="\n".join(dem), noises="\n".join(noises))
+    path = os.path.join(run_dir, "resolution_noise.sp")
+    with open(path, "w") as f:
+        f.write(deck)
+    return path
+
+
+def run_ngspice(run_dir, deck):
+    log = os.path.join(run_dir, "resolution_noise.log")
+    with open(log, "w") as f:
+        r = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=run_dir, stdout=f,
+                           stderr=subprocess.STDOUT, timeout=600)
+    text = open(log).read()
+    if r.returncode != 0:
+        fail(f"ngspice exited {r.returncode} (see {log})")
+    if "resolution_deck_done" not in text:
+        fail(f"the deck did not reach its end (see {log})")
+    for bad in ("simulation(s) aborted", "Error:", "singular"):
+        if bad in text:
+            fail(f"ngspice reported '{bad}' (see {log})")
+    op = {}
+    for line in text.splitlines():
+        s = line.strip()
+        if s.startswith("op_") and "=" in s:
+            name, val = s.split("=", 1)
+            op[name.strip()] = float(val)
+    need = ["op_vbe0", "op_vbe1", "op_vcm", "op_ocm1", "op_ocm2", "op_ocm3", "op_od1", "op_od3"]
+    missing = [n for n in need if n not in op]
+    if missing:
+        fail(f"operating point values missing: {missing}")
+    spectra = {}
+    for stem, _ in NOISES:
+        p = os.path.join(run_dir, f"{stem}.txt")
+        if not os.path.exists(p):
+            fail(f"no spectrum written for {stem}")
+        d = np.loadtxt(p)
+        if d.ndim != 2 or d.shape[0] < 100 or not np.all(np.isfinite(d[:, 1])) or np.any(d[:, 1] <= 0):
+            fail(f"spectrum {stem} is empty, short or not finite")
+        spectra[stem] = (d[:, 0], d[:, 1] ** 2)        # V^2/Hz, one-sided
+    p = os.path.join(run_dir, "core_groups.txt")
+    if not os.path.exists(p):
+        fail("no per-device core noise written (core_groups.txt): device names in spice/core.sp changed?")
+    d = np.loadtxt(p)
+    if d.ndim != 2 or d.shape[1] != 10 or not np.all(np.isfinite(d)):
+        fail("core_groups.txt is not five finite spectra")
+    f = d[:, 0]
+    g = {name: d[:, 2 * i + 1] for i, name in enumerate(["su1", "su8", "sqa", "sqb", "srest"])}
+    for name in ("su1", "su8", "sqa", "sqb"):
+        if np.any(g[name] <= 0):
+            fail(f"core noise group {name} is not positive")
+    tot = spectra["core_dv"][1]
+    if np.max(np.abs(g["su1"] + 8 * g["su8"] + g["sqa"] + g["sqb"] + g["srest"] - tot) / tot) > 1e-6:
+        fail("core noise groups do not add up to the total")
+    g["srest"] = np.maximum(g["srest"], 1e-6 * tot)      # numerical floor (it is a difference)
+    spectra["core_groups"] = (f, g)
+    return op, spectra
+
+
+M_FFT = 10000                     # fine grid: fs / M_FFT = 4 Hz steps, evaluated by FFT (the sums are periodic in fs)
+
+
+def _sums(times, coefs, f_log, m_fft):
+    """sum_n a_n exp(j 2 pi f t_n) on the log grid f_log and on the FFT grid f = m fs / M_FFT (m in m_fft).
+    The instants are t_n = cycle_n T_CYC + tau (a few phase offsets tau), so each offset's sum is a polynomial
+    in exp(j 2 pi f T_CYC), periodic in f with period fs."""
+    tau_all = np.round(np.mod(times, T_CYC), 12)
+    out_log = np.zeros(f_log.size, complex)
+    out_fft = np.zeros(m_fft.size, complex)
+    f_fft = m_fft / (M_FFT * T_CYC)
+    for tau in np.unique(tau_all):
+        sel = tau_all == tau
+        cyc = np.rint((times[sel] - tau) / T_CYC).astype(int)
+        a = np.zeros(cyc.max() + 1)
+        np.add.at(a, cyc, coefs[sel])
+        nn = np.arange(a.size)
+        p_log = np.exp(2j * np.pi * np.outer(f_log * T_CYC, nn)) @ a
+        p_per = np.fft.ifft(a, M_FFT) * M_FFT              # sum_n a_n exp(+j 2 pi m n / M)
+        out_log += np.exp(2j * np.pi * f_log * tau) * p_log
+        out_fft += np.exp(2j * np.pi * f_fft * tau) * p_per[np.mod(m_fft, M_FFT)]
+    return out_log, out_fft
+
+
+def sampled_var(freq, psd, times, coefs, coefs_b=None, psd_b=None):
+    """var(sum_n a_n v(t_n)) for a stationary noise of one-sided PSD psd(freq) (V^2/Hz).
+
+    With coefs_b and psd_b: one source that reaches the sampled node with the density psd in one role
+    (coefficients coefs) and psd_b in the other (coefs_b), e.g. a unit current source steered by DEM
+    between the 1-unit and the 8-unit BJT: a_n(f) = coefs_n + sqrt(psd_b / psd)(f) coefs_b_n."""
+    times = np.asarray(times, float)
+    coefs = np.asarray(coefs, float)
+    lf, lp = np.log(freq), np.log(psd)
+
+    def s_of(f):
+        return np.exp(np.interp(np.log(f), lf, lp))
+
+    def r_of(f):
+        return np.exp(0.5 * (np.interp(np.log(f), lf, np.log(psd_b)) - np.interp(np.log(f), lf, lp)))
+
+    f_lo = max(F_LO, freq[0])
+    df = 1.0 / (M_FFT * T_CYC)
+    m0 = int(math.ceil(200.0 / df))
+    m_fft = np.arange(m0, int(F_HI_FINE / df) + 1)
+    f_log = np.logspace(math.log10(f_lo), math.log10(m0 * df), 600)[:-1]
+    f = np.concatenate([f_log, m_fft * df])
+    a_log, a_fft = _sums(times, coefs, f_log, m_fft)
+    amp = np.concatenate([a_log, a_fft])
+    if coefs_b is not None:
+        b_log, b_fft = _sums(times, np.asarray(coefs_b, float), f_log, m_fft)
+        amp = amp + r_of(f) * np.concatenate([b_log, b_fft])
+    var_fine = np.trapezoid(s_of(f) * np.abs(amp) ** 2, f)
+    f_hi = f[-1]
+    fh = np.concatenate([[f_hi], freq[freq > f_hi]])
+    var_tail = np.sum(coefs ** 2) * np.trapezoid(s_of(fh), fh)
+    if coefs_b is not None:
+        var_tail += np.sum(np.asarray(coefs_b, float) ** 2) * np.trapezoid(s_of(fh) * r_of(fh) ** 2, fh)
+    return var_fine + var_tail
+
+
+def main():
+    run_dir = os.environ.get("SIGNOFF_DIR")
+    if not run_dir or not os.path.isdir(run_dir):
+        fail("SIGNOFF_DIR is not set or not a folder")
+    for v in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.exists(os.environ.get(v, "")):
+            fail(f"{v} is not set or missing")
+    temp_c = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    kt = KB * (temp_c + 273.15)
+
+    deck = write_deck(run_dir)
+    op, sp = run_ngspice(run_dir, deck)
+    for n in ("op_ocm1", "op_ocm2", "op_ocm3"):
+        if abs(op[n]) > 0.05:
+            fail(f"{n} = {op[n]:.4f} V: an OTA's output common mode is more than 50 mV from vcm")
+    for n in ("op_od1", "op_od3"):
+        if abs(op[n]) > 0.05:
+            fail(f"{n} = {op[n]:.4f} V: an OTA loop's differential output is not near zero")
+    dvbe = op["op_vbe0"] - op["op_vbe1"]
+    vbe0 = op["op_vbe0"]
+    if not (0.02 < dvbe < 0.12 and 0.3 < vbe0 < 0.9):
+        fail(f"core operating point out of range: dVBE = {dvbe}, VBE0 = {vbe0}")
+
+    # ---- the run's conversion: range from the model's DECIDE, X, dT/dX of the decoder
+    prm = modulator.LoopParams()
+    conv = modulator.run(np.full(18, dvbe), np.full(18, vbe0), prm)
+    k2 = conv.k2
+    x_run = modulator.ideal_x(np.full(18, dvbe), np.full(18, vbe0), k2, prm)
+    k = decoder.K_RANGE[k2]
+    h = 1e-5
+    dtdx = (decoder.decode_x(x_run + h, k2) - decoder.decode_x(x_run - h, k2)) / (2 * h)
+    if not (np.isfinite(dtdx) and dtdx > 0):
+        fail(f"decoder slope dT/dX not positive: {dtdx}")
+
+    n = np.arange(seq.N_CONV)
+    w = seq.WEIGHTS.astype(float)
+    sw = float(seq.SUM_W)
+    chop = np.where(seq.CHOP == 1, 1.0, -1.0)
+    to_x = k / (vbe0 * sw)              # X error per (sum of w_n v_n), v_n an equivalent dVBE error
+    to_mk = dtdx * 1e3                  # mK per unit of X
+    sw2 = float(np.sum(w ** 2))
+
+    # ---- kT/C of int1's switched capacitors: with bottom-plate sampling the charge on the top-plate node
+    # (Cs + Cfb + the k2 pair = 16 Cu, all switched every cycle whatever fb) is frozen with variance kT*Ctop
+    # at the end of p1 and again at the end of p2: 2 kT Ctop a side a cycle. Differential charge variance
+    # 4 kT Ctop against 2 Cs per volt of dVBE: v_n variance kT Ctop / Cs^2.
+    def ktc_mk_of(c):
+        v_var = kt * c / CS ** 2
+        return math.sqrt(v_var * sw2) * to_x * to_mk
+    ktc_cs = ktc_mk_of(CS)
+    ktc_cfb = ktc_mk_of(CTOP - CS)
+    ktc = math.hypot(ktc_cs, ktc_cfb)
+    ktc_v_uv = math.sqrt(kt * CTOP / CS ** 2) * 1e6
+
+    # ---- core: P side Cs takes vbe1 at the end of p1 and vbe0 at the end of p2, the N side the reverse, so
+    # the differential charge is Cs (dv(t1) + dv(t2)): v_n = (dv(t1) + dv(t2)) / 2, both instants in the
+    # cycle's DEM state (pointer and swap change only between cycles). The .noise is taken in one state
+    # (pointer 0, swap 0) and split by device into groups that DEM and swap move differently:
+    #  - unit source k: into the 1-unit BJT (dVBE falls, density su1) when pointer = k, else into the 8-unit
+    #    BJT (dVBE rises, density su8 per unit, ~su1/64): coefficient -1 or +sqrt(su8/su1), zero mean over
+    #    the 9 pointer values, so DEM takes the units' 1/f noise away;
+    #  - QA (8 devices): 1-unit BJT (into vbe1, sign -) when swap = 0, 8-unit BJT (vbe0, +) when swap = 1,
+    #    densities sqa (1-unit role) and sqb (8-unit role); QB the reverse;
+    #  - the rest (sense and DEM gates, bias: its noise is common to all nine units and cancels in dVBE):
+    #    unmodulated.
+    t1 = n * T_CYC + T_P1_END
+    t2 = n * T_CYC + T_P2_END
+    tt12 = np.concatenate([t1, t2])
+    ww = np.concatenate([w, w]) / 2
+    ptr2 = np.concatenate([seq.PTR, seq.PTR])
+    swp2 = np.concatenate([seq.SWP, seq.SWP])
+    fg, g = sp["core_groups"]
+    var_units = 0.0
+    for unit in range(9):
+        role1 = ptr2 == unit
+        var_units += sampled_var(fg, g["su1"], tt12, -ww * role1, ww * ~role1, g["su8"])
+    var_bjt = (sampled_var(fg, g["sqa"], tt12, -ww * (swp2 == 0), ww * (swp2 == 1), g["sqb"])
+               + sampled_var(fg, g["sqa"], tt12, -ww * (swp2 == 1), ww * (swp2 == 0), g["sqb"]))
+    var_rest = sampled_var(fg, g["srest"], tt12, ww)
+    var_dv = var_units + var_bjt + var_rest
+    # the DAC level is vbe0: fb = 1 adds -Cfb (v0(t1) + v0(t2)) differentially, v_n -= (v0(t1) + v0(t2)) / (2 k),
+    # on the cycles whose bit is 1 (the model's bitstream at this X); taken unmodulated (bias noise moves vbe0
+    # in every state) and independent of the dVBE noise
+    bits2 = np.concatenate([conv.bits, conv.bits]).astype(float)
+    f, s = sp["core_v0"]
+    var_v0 = sampled_var(f, s, tt12, ww * bits2 / k)
+    core_dv = math.sqrt(var_dv) * to_x * to_mk
+    core_units = math.sqrt(var_units) * to_x * to_mk
+    core_bjt = math.sqrt(var_bjt) * to_x * to_mk
+    core_rest = math.sqrt(var_rest) * to_x * to_mk
+    core_nodem = math.sqrt(sampled_var(*sp["core_dv"], tt12, ww)) * to_x * to_mk
+    core_dac = math.sqrt(var_v0) * to_x * to_mk
+    core = math.hypot(core_dv, core_dac)
+    f, s = sp["core_dv"]
+    core_dv_rms_uv = math.sqrt(np.trapezoid(s, f)) * 1e6
+
+    # ---- OTA1: the charge left on the top-plate node when p2 opens is Ctop * (virtual-ground voltage):
+    # differential v_n = Ctop / (2 Cs) * v_vg(t2), sign chop_n (the chopper modulates OTA1's own noise,
+    # not the signal). The closed integrating loop band-limits v_vg (the .noise of the loop itself).
+    rng = "k2" if k2 else "k1"
+    f, s = sp[f"ota1_vg_{rng}"]
+    g_ota1 = CTOP / (2 * CS)
+    var_o1 = sampled_var(f, s, t2, w * chop * g_ota1)
+    ota1 = math.sqrt(var_o1) * to_x * to_mk
+    var_o1_nc = sampled_var(f, s, t2, w * g_ota1)
+    ota1_nochop = math.sqrt(var_o1_nc) * to_x * to_mk
+    ota1_vg_rms_uv = math.sqrt(np.trapezoid(s, f)) * 1e6
+
+    # ---- int2: errors dy2_n (volts of y2 step), dX = sum dy2_n / (c g sum w), weight 1 every cycle.
+    #  (a) OTA2's virtual-ground noise when p1 opens: dy2 = (C2in / Cint2) v_vg2
+    #  (b) OTA1's output noise sampled by C2in when p2 opens: dy2 = c y1_noise, chopped with OTA1
+    #  (c) kT/C of C2in, both phases, both sides: var dy2 = 2 * 2 kT C2in / Cint2^2
+    c2 = C2IN / CINT2
+    g1 = 2 * CFB[k2] * vbe0 / CINT1[k2]
+    to_x2 = 1.0 / (c2 * g1 * sw)
+    ones = np.ones(seq.N_CONV)
+    f, s = sp["ota2_vg"]
+    var_a = sampled_var(f, s, t1, ones * c2)
+    f, s = sp[f"ota1_out_{rng}"]
+    var_b = sampled_var(f, s, t2, chop * c2)
+    var_c = seq.N_CONV * 4 * kt * C2IN / CINT2 ** 2
+    ota2 = math.sqrt(var_a + var_b + var_c) * to_x2 * to_mk
+    ota2_own = math.sqrt(var_a) * to_x2 * to_mk
+
+    # ---- quantisation (deterministic): the behavioural loop over a fine sweep of X around the run's X
+    errs = []
+    for sc in np.linspace(0.99, 1.01, 401):
+        dv = np.full(18, dvbe * sc)
+        v0 = np.full(18, vbe0)
+        cv = modulator.run(dv, v0, prm, force_k2=k2)
+        errs.append(cv.x - modulator.ideal_x(dv, v0, k2, prm))
+    errs = np.asarray(errs)
+    quant = float(np.sqrt(np.mean(errs ** 2))) * to_mk
+    quant_max = float(np.max(np.abs(errs))) * to_mk
+
+    noise = math.sqrt(ktc ** 2 + core ** 2 + ota1 ** 2 + ota2 ** 2)
+    total = math.hypot(noise, quant)
+
+    figs = [
+        ("res_est_mk", total), ("res_noise_mk", noise),
+        ("ktc_mk", ktc), ("core_mk", core), ("ota1_mk", ota1), ("ota2_mk", ota2), ("quant_mk", quant),
+        ("ktc_cs_mk", ktc_cs), ("ktc_cfb_mk", ktc_cfb), ("core_dvbe_mk", core_dv), ("core_dac_mk", core_dac),
+        ("core_units_mk", core_units), ("core_bjt_mk", core_bjt), ("core_rest_mk", core_rest),
+        ("core_nodem_mk", core_nodem),
+        ("ota1_nochop_mk", ota1_nochop), ("ota2_own_mk", ota2_own), ("quant_max_mk", quant_max),
+        ("x_run", x_run), ("k2", int(k2)), ("dtdx_c", dtdx), ("lsb_mk", to_mk / sw),
+        ("dvbe_mv", dvbe * 1e3), ("vbe0_v", vbe0),
+        ("ktc_v_uv", ktc_v_uv), ("core_dv_rms_uv", core_dv_rms_uv), ("ota1_vg_rms_uv", ota1_vg_rms_uv),
+        ("ocm1_mv", op["op_ocm1"] * 1e3), ("ocm3_mv", op["op_ocm3"] * 1e3),
+    ]
+    for name, val in figs:
+        if not np.isfinite(val):
+            fail(f"{name} is not finite")
+    for name, val in figs:
+        print(f"{name} = {val:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,121 @@
+"""The specification's short tests of the decoder and the trim, and unit tests of the model."""
+import numpy as np
+import pytest
+
+from namib import decoder, modulator, sequences as seq, trim
+
+
+def _bits_for_d(d_target):
+    """A weighted bitstream (first bit 0) whose D is d_target: greedy over the weights, largest first."""
+    bits = np.zeros(seq.N_CONV, dtype=int)
+    rest = d_target
+    for n in range(1, seq.N_CONV):          # bit 0 stays 0 (the first-bit rule)
+        if seq.WEIGHTS[n] <= rest:
+            bits[n] = 1
+            rest -= seq.WEIGHTS[n]
+    assert rest == 0
+    return bits
+
+
+@pytest.mark.parametrize("t_true,k2", [(-40.0, False), (27.0, False), (60.0, False), (100.0, True), (125.0, True)])
+def test_known_mu_decodes_to_known_temperature(t_true, k2):
+    """A synthetic weighted bitstream with a known mu must decode to its known temperature."""
+    c = decoder.load_constants()
+    mu = trim.mu_for_t(t_true, c)
+    k = decoder.K_RANGE[k2]
+    x = k * mu / (c.alpha0 * (1 - mu))      # inverse of mu = alpha0 X / (alpha0 X + k)
+    d = int(round(x * seq.SUM_W))
+    bits = _bits_for_d(d)
+    assert decoder.bits_to_d(bits) == d
+    t = decoder.decode_bits(bits, k2)
+    # one LSB of X is the only error: dT/dX * 1/13203
+    dt_dx = (decoder.decode_x(x + 1e-4, k2) - decoder.decode_x(x - 1e-4, k2)) / 2e-4
+    assert abs(t - t_true) <= abs(dt_dx) / seq.SUM_W + 1e-9
+
+
+def test_worst_point_found_in_both_orders():
+    """The error curve's worst point is found with unequal errors given in both orders."""
+    temps = [-40, -20, 0, 15, 50, 75, 100, 125]
+    errs = [0.3, -0.1, 0.2, -1.7, 0.9, 1.2, -0.4, 0.6]
+    assert trim.worst_point(temps, errs) == (15.0, -1.7)
+    assert trim.worst_point(temps[::-1], errs[::-1]) == (15.0, -1.7)
+    errs2 = [0.3, -0.1, 0.2, -0.7, 0.9, 1.2, -0.4, 1.6]
+    assert trim.worst_point(temps, errs2) == (125.0, 1.6)
+    assert trim.worst_point(temps[::-1], errs2[::-1]) == (125.0, 1.6)
+
+
+@pytest.mark.parametrize("bad", [
+    np.zeros(161, dtype=int),                      # truncated
+    np.zeros(163, dtype=int),                      # too long
+    "01" * 80 + "0",                               # 161 characters
+    "0" + "1x" * 80 + "1",                         # a stray character
+    np.array([0] + [2] * 161),                     # values other than 0/1
+    np.array([1] + [0] * 161),                     # first bit 1: not a conversion
+    np.zeros((2, 81), dtype=int),                  # wrong shape
+])
+def test_truncated_or_garbled_bitstream_fails(bad):
+    with pytest.raises(decoder.DecodeError):
+        decoder.decode_bits(bad, False)
+
+
+@pytest.mark.parametrize("d", [-1, seq.SUM_W + 1, 1.5])
+def test_bad_data_word_fails(d):
+    with pytest.raises(decoder.DecodeError):
+        decoder.decode_word(d, False)
+
+
+def test_weights_and_sequences():
+    assert seq.SUM_W == 13203 and seq.WEIGHTS.sum() == 13203
+    w = seq.WEIGHTS
+    # every DEM pointer carries the same weight; swap and chop have the least first moment 162 cycles allow
+    per_ptr = [w[seq.PTR == p].sum() for p in range(9)]
+    assert len(set(per_ptr)) == 1
+    assert abs(np.dot(w, 2 * seq.SWP - 1)) == 1
+    assert abs(np.dot(w, 2 * seq.CHOP - 1)) <= 3
+    # zero mean for swap; chop's last two cycles (after 20 balanced blocks of 8) leave a sum of 2
+    assert (2 * seq.SWP - 1).sum() == 0 and abs((2 * seq.CHOP - 1).sum()) <= 2
+
+
+def test_trim_cancels_a_ptat_vbe0_error():
+    """Second review, case 1: a PTAT error of VBE0 (a constant added to VBE0/dVBE) is cancelled by the
+    denominator-only trim at 30 C at every temperature."""
+    c = decoder.load_constants()
+    for t_true in (-40.0, 30.0, 125.0):
+        mu = trim.mu_for_t(t_true, c)
+        k2 = t_true > 75
+        k = decoder.K_RANGE[k2]
+        r = c.alpha0 * (1 - mu) / mu                # VBE0/dVBE of the nominal part at t_true
+        x_bad = k / (r + 0.13)                      # the same part with VBE0/dVBE raised by 0.13
+        mu30 = trim.mu_for_t(30.0, c)
+        r30 = c.alpha0 * (1 - mu30) / mu30
+        alpha = trim.trim_alpha(decoder.K_RANGE[False] / (r30 + 0.13), False, 30.0, c)
+        assert abs(decoder.decode_x(x_bad, k2, alpha, c) - t_true) < 1e-6
+
+
+@pytest.mark.parametrize("x", [0.25, 0.4, 0.55, 0.7, 0.85])
+def test_modulator_converges_to_x(x):
+    """The behavioural loop, ideal blocks: D/sum(w) within 3 LSB of the input X, swings bounded."""
+    vbe0 = 0.6
+    dvbe = x * vbe0 / 6.0
+    conv = modulator.run([dvbe] * 18, [vbe0] * 18, force_k2=False)
+    assert abs(conv.x - x) <= 3 / seq.SUM_W
+    assert conv.bits[0] == 0
+    assert max(abs(v) for v in conv.y1_swing) < 0.35
+    assert max(abs(v) for v in conv.y2_swing) < 0.35
+
+
+def test_decide_chooses_the_range():
+    vbe0 = 0.6
+    low = modulator.run([0.7 * vbe0 / 6] * 18, [vbe0] * 18)      # X(k1) = 0.70 < 0.75
+    high = modulator.run([0.8 * vbe0 / 6] * 18, [vbe0] * 18)     # X(k1) = 0.80 > 0.75
+    assert not low.k2 and high.k2
+
+
+def test_finite_gain_moves_x_and_offset_is_chopped():
+    vbe0 = 0.6
+    dv = 0.61 * vbe0 / 6
+    ideal = modulator.run([dv] * 18, [vbe0] * 18, force_k2=False)
+    leaky = modulator.run([dv] * 18, [vbe0] * 18, modulator.LoopParams(a1_gain=100.0), force_k2=False)
+    assert leaky.d != ideal.d                       # the model carries OTA gain (review R9)
+    off = modulator.run([dv] * 18, [vbe0] * 18, modulator.LoopParams(v_os1=5e-3), force_k2=False)
+    assert abs(off.x - ideal.x) < 5 / seq.SUM_W      # a 5 mV chopped offset moves X by a few LSB at most
