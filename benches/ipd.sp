@@ -1,18 +1,24 @@
 * ipd: power-down current, both supply pins together, from a transient with pd high and the clock running.
-* The whole macro on transistors; every node from zero (uic); the mean is taken over 60-100 us, after the
-* nodes have settled (the controller's core rail is off behind its header, the analog is cut at the top).
+* The whole macro with its controller on transistors (benches/lib/macro.inc). The run starts from the
+* power-down operating point (pd high: every flop reset asynchronously, the core rail cut by its header,
+* the analog cut at the top), then 25 us of transient with the 640 kHz clock; the mean is taken over the
+* last 20 us (12.8 clock periods). The plan's zero start (uic) stalled at the first time point or ran past
+* the bench's 15 minutes (docs/design-notes.md).
+* Options here: trapezoidal integration, reltol 1e-3 (the deck measures a mean current; the transistor
+* logic is about 6,000 PSP devices).
 * Prints i_pd_ua (total), i_pd_vdda_ua, i_pd_vddd_ua; exits 1 on a failed measure.
 .include benches/lib/macro.inc
-vpd pd 0 pwl(0 0 1u {vddd})
+vpd pd 0 {vddd}
+.options method=trap reltol=1e-3
 .control
 set fail = 0
-tran 0.1u 100u uic
+tran 0.1u 25u
 let ia = -i(vdda)
 let id = -i(vddd)
 let ma = -1e9
 let md = -1e9
-meas tran ma avg ia from=60u to=100u
-meas tran md avg id from=60u to=100u
+meas tran ma avg ia from=5u to=25u
+meas tran md avg id from=5u to=25u
 if ma < -1e6
   set fail = 1
 end

@@ -16,8 +16,6 @@ Run by signoff (command bench, cells bias core ota1 ota2 cmp), once per corner a
 Prints name = number lines; exits non-zero on any failed simulation, measure or check it uses.
 """
 import os
-import re
-import subprocess
 import sys
 import time
 
@@ -29,10 +27,9 @@ sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
 from namib import sequences as seq  # noqa: E402
 from namib import blocks, decoder, modulator  # noqa: E402
 from gen_ctrl_cosim import NAMES  # noqa: E402
+import cosim  # noqa: E402
+from cosim import TCLK, T_PD, BenchError, env  # noqa: E402
 
-RTL = ["rtl/namib_ctrl_cosim.sv", "rtl/namib_ctrl.sv", "rtl/namib_aon.sv", "rtl/namib_core.sv", "rtl/namib_icg.sv"]
-TCLK = 1.5625e-6
-T_PD = 5e-6
 T_STOP = 4.26e-3
 
 
@@ -42,96 +39,41 @@ def fail(msg):
     sys.exit(1)
 
 
-def env(name):
-    v = os.environ.get(name)
-    if v is None:
-        fail(f"{name} is not set (run through signoff)")
-    return v
-
-
-INERT = re.compile(r"^x\S+\s+(\S+)\s+\1\s+\1\s+\1\s+npn13G2\b.*$", re.I | re.M)
-
-
-def drop_inert(net, d):
-    """A copy of the cells' netlist without the dummy npn13G2 whose four terminals are one net.
-
-    Such a device has every junction at zero bias and carries no current; it only costs time (each
-    HICUM instance about 26 us an iteration here, 27 % of this bench's run time for the core's 20
-    dummies). Every other line is kept as it is. Returns (path, count dropped).
-    """
-    text = open(net).read()
-    n = len(INERT.findall(text))
-    path = os.path.join(d, "cells_tb.spice")
-    with open(path, "w") as f:
-        f.write(INERT.sub("* (inert dummy dropped by benches/tb.py)", text))
-    return path, n
-
-
-def deck(hdr, net, vddd):
-    ctl = " ".join(NAMES)
-    ana = ("p1 p1b p1d p1db p2 p2b p2d p2db cf1 cf1b cf2 cf2b cmpclk fb fbb "
-           + " ".join(f"dem{i}" for i in range(9)) + " " + " ".join(f"dem{i}b" for i in range(9))
-           + " swp swpb chop chopb ksel kselb dec decb rst_int rst_intb bs")
-    return f"""* tb: namib-sense, one DECIDE and one CONVERT, controller co-simulated
-.include {hdr}
-.include {net}
-.include {ROOT}/spice/modulator.sp
-.include {ROOT}/spice/namib_sense.sp
-.include {ROOT}/benches/lib/ctrl_cosim.inc
-.options method=gear reltol=1e-4
-vdda vdda 0 {{vdd}}
-vddd vddd 0 {{vddd}}
-vclk clk 0 pulse(0 {{vddd}} {TCLK/2} 5n 5n {TCLK/2 - 5e-9} {TCLK})
-vpd pd 0 pwl(0 {{vddd}} {T_PD} {{vddd}} {T_PD + 5e-9} 0)
-xctl vddd 0 clk pd bs {ctl} ctrl_cosim
-xa vdda 0 pda {ana} namib_analog
-.control
-save v(fb) v(busy) v(valid) v(krange) v(dec) v(ksel) {' '.join(f'v(d{i})' for i in range(14))}
-+ v(xa.xmod.aoutp) v(xa.xmod.aoutn) v(xa.xmod.boutp) v(xa.xmod.boutn) v(xa.vbe0) v(xa.vbe1)
+def control(vddd):
+    bits = "\n".join(f"meas tran bit_d{i} find v(d{i}) at=$&tq" for i in range(14))
+    echo = "\n".join(f'echo "bit_d{i} = $&bit_d{i}"' for i in range(14))
+    waves = "v(fb) v(busy) v(dec) v(xa.xmod.aoutp) v(xa.xmod.aoutn) v(xa.xmod.boutp) v(xa.xmod.boutn)"
+    return f"""save {waves} v(valid) v(krange) {' '.join(f'v(d{i})' for i in range(14))}
 tran 0.2u {T_STOP} uic
 let half = {vddd / 2}
 meas tran t_busy when v(busy)=half rise=1
 meas tran t_valid when v(valid)=half rise=1
 let tq = t_valid + 2u
-{chr(10).join(f'meas tran bit_d{i} find v(d{i}) at=$&tq' for i in range(14))}
+{bits}
 meas tran bit_k find v(krange) at=$&tq
 echo "t_busy_s = $&t_busy"
 echo "t_valid_s = $&t_valid"
-{chr(10).join(f'echo "bit_d{i} = $&bit_d{i}"' for i in range(14))}
+{echo}
 echo "bit_k = $&bit_k"
-linearize v(fb) v(busy) v(dec) v(xa.xmod.aoutp) v(xa.xmod.aoutn) v(xa.xmod.boutp) v(xa.xmod.boutn)
-wrdata tb_waves.txt v(fb) v(busy) v(dec) v(xa.xmod.aoutp) v(xa.xmod.aoutn) v(xa.xmod.boutp) v(xa.xmod.boutn)
-.endc
-.end
-"""
+linearize {waves}
+wrdata tb_waves.txt {waves}"""
 
 
 def main():
-    d = env("SIGNOFF_DIR")
-    hdr, net = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
-    temp = float(env("SIGNOFF_TEMP"))
-    vddd = float(os.environ.get("SIGNOFF_VDDD", env("SIGNOFF_VDD")))
-    t0 = time.time()
-    r = subprocess.run(["iverilog", "-g2012", "-o", os.path.join(d, "namib_ctrl.vvp")] + RTL,
-                       capture_output=True, text=True)
-    if r.returncode != 0:
-        fail("iverilog failed:\n" + r.stderr)
-    net_tb, n_inert = drop_inert(net, d)
-    with open(os.path.join(d, "tb.sp"), "w") as f:
-        f.write(deck(hdr, net_tb, vddd))
-    r = subprocess.run(["ngspice", "-b", "tb.sp"], cwd=d, capture_output=True, text=True)
-    log = r.stdout + r.stderr
-    with open(os.path.join(d, "tb.log"), "w") as f:
-        f.write(log)
-    if r.returncode != 0 or re.search(r"(?i)error|failed|timestep too small", log):
-        bad = [ln for ln in log.splitlines() if re.search(r"(?i)error|failed|too small", ln)][:5]
-        fail("ngspice run failed: " + "; ".join(bad))
-    vals = dict((m.group(1), float(m.group(2)))
-                for m in re.finditer(r"^(\w+) = ([-+0-9.eE]+)\s*$", log, re.M))
-    need = ["t_busy_s", "t_valid_s", "bit_k"] + [f"bit_d{i}" for i in range(14)]
-    miss = [n for n in need if n not in vals]
-    if miss:
-        fail(f"measures missing from the run: {miss}")
+    try:
+        d = env("SIGNOFF_DIR")
+        hdr, net = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+        temp = float(env("SIGNOFF_TEMP"))
+        vddd = float(os.environ.get("SIGNOFF_VDDD", env("SIGNOFF_VDD")))
+        t0 = time.time()
+        cosim.compile_ctrl(d)
+        net_tb, n_inert = cosim.drop_inert(net, d)
+        deck = cosim.macro_deck("tb: namib-sense, one DECIDE and one CONVERT, controller co-simulated",
+                                hdr, net_tb, NAMES, control(vddd))
+        need = ["t_busy_s", "t_valid_s", "bit_k"] + [f"bit_d{i}" for i in range(14)]
+        log, vals = cosim.run_deck(d, "tb", deck, need)
+    except BenchError as e:
+        fail(str(e))
     t_sim = time.time() - t0
 
     def logic(v):

@@ -118,9 +118,10 @@ module namib_core #(
             q_p1d  <= (run_n || st_n == WAKE) && (sl_n >= 4'd1) && (sl_n <= 4'd7);
             q_p2   <= (run_n || st_n == WAKE) && (sl_n >= 4'd9) && (sl_n <= 4'd14);
             q_p2d  <= (run_n || st_n == WAKE) && (sl_n >= 4'd9);
-            // CMFB phases: as p1/p2 while running, once every 4 slots in WAKE
-            q_cf1  <= (st_n == WAKE) ? (sl_n[1:0] == 2'd1) : (run_n && (sl_n >= 4'd1) && (sl_n <= 4'd6));
-            q_cf2  <= (st_n == WAKE) ? (sl_n[1:0] == 2'd3) : (run_n && (sl_n >= 4'd9) && (sl_n <= 4'd14));
+            // CMFB phases: as p1/p2 while running; in WAKE cf1 in even slots, cf2 in odd ones, each cut
+            // to the slot's first half by the falling-edge flops below, so they never overlap
+            q_cf1  <= (st_n == WAKE) ? !sl_n[0] : (run_n && (sl_n >= 4'd1) && (sl_n <= 4'd6));
+            q_cf2  <= (st_n == WAKE) ?  sl_n[0] : (run_n && (sl_n >= 4'd9) && (sl_n <= 4'd14));
             q_cmp  <= ((st_n == DECIDE) || (st_n == CONVERT)) && (sl_n == 4'd15);
             q_swp  <= ((st_n == DECIDE) || (st_n == CONVERT)) && (ci[0] ^ ci[1]);
             q_chop <= (st_n == DECIDE) ? ci[0] : ((st_n == CONVERT) && (ci[1] ^ ci[2]));
@@ -132,9 +133,21 @@ module namib_core #(
         end
     end
 
+    // WAKE runs the CMFB phases at the slot rate (review R4): each phase is ended half a slot after it
+    // starts by a copy taken on the falling edge; outside WAKE the copies stay low
+    logic q_cut1, q_cut2;
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            q_cut1 <= 1'b0; q_cut2 <= 1'b0;
+        end else begin
+            q_cut1 <= q_cf1 && (st == WAKE);
+            q_cut2 <= q_cf2 && (st == WAKE);
+        end
+    end
+
     logic [8:0] q_dem;
     assign q_dem = q_oh ^ {9{q_swp}};   // review R1: dem = onehot(p) XOR swp
-    assign o = {q_cmp, q_p1, q_p1d, q_p2, q_p2d, q_cf1, q_cf2, fb_r, q_dem, q_swp, q_chop,
+    assign o = {q_cmp, q_p1, q_p1d, q_p2, q_p2d, q_cf1 & ~q_cut1, q_cf2 & ~q_cut2, fb_r, q_dem, q_swp, q_chop,
                 ksel_r, q_dec, q_rst};
     assign res = {data_r, krange_r, valid_r};
     assign busy_o = q_busy;

@@ -3,6 +3,7 @@
 // Timing: clk = 640 kHz, one modulator cycle = 16 slots (fs = 40 kHz).
 //   p1  slots 1-6    p1d slots 1-7     (int1 samples, int2 integrates)
 //   p2  slots 9-14   p2d slots 9-15    (int1 integrates, int2 and the CIFF sum sample)
+//   cf1/cf2 (the OTAs' CMFB phases) as p1/p2; in WAKE cf1 in the first half of even slots, cf2 of odd ones
 //   cmpclk slot 15 (comparator evaluates the sum); bs is registered once, at the edge
 //   that ends slot 15, and that one bit both drives the DAC (fb) and enters D (review R5).
 // States: OFF -> WAKE -> DECIDE (4 cycles) -> CONVERT (162 cycles) -> DONE (1 cycle) -> DECIDE ...

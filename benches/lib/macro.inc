@@ -1,13 +1,10 @@
-* macro.inc: the whole macro with its controller on transistors, for the iact, ipd and wake decks.
-* Supplies from the corner (vdda = vdd, vddd = vddd), ramped from 0 V over the first 1 us so that a run
-* from a zero state (uic) starts consistent (with the supplies at full value at t = 0 the npn13G2 stopped
-* the run at its first time point); clk = 640 kHz from t = 0; pd is the deck's, high while the supplies
-* come up (the pin rule).
+* macro.inc: the whole macro with its controller on transistors (namib_sense), for the ipd deck.
+* Supplies from the corner (vdda = vdd, vddd = vddd); clk = 640 kHz from t = 0; pd is the deck's.
 * The vdda and vddd sources are separate so each supply pin's current can be read.
 .include spice/modulator.sp
 .include spice/namib_sense.sp
 .include spice/namib_ctrl.sp
-vdda vdda 0 pwl(0 0 1u {vdd})
-vddd vddd 0 pwl(0 0 1u {vddd})
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
 vclk clk 0 pulse(0 {vddd} 0.78125u 5n 5n 0.77625u 1.5625u)
 xdut vdda vddd 0 clk pd d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 krange valid busy namib_sense

@@ -1,0 +1,92 @@
+"""Shared part of the command benches that run the analog macro with the controller co-simulated.
+
+compile_ctrl(run_dir)       Icarus build of rtl/ into the run folder (d_cosim "ivlng" loads it from there)
+drop_inert(netlist, run_dir) a copy of the cells' netlist without the dummy npn13G2 whose four terminals
+                            are one net (no current flows in them; each costs time, see docs/design-notes.md)
+macro_deck(...)             the deck: corner header, cells, parents, ctrl_cosim, namib_analog, supplies,
+                            clock and pd, then the bench's own .control lines
+run_deck(run_dir, name, deck) runs ngspice, writes NAME.log, returns (log, {name: value}) of the
+                            'name = number' lines; raises BenchError on any ngspice error or failed measure
+"""
+import os
+import re
+import subprocess
+
+ROOT = os.getcwd()
+RTL = ["rtl/namib_ctrl_cosim.sv", "rtl/namib_ctrl.sv", "rtl/namib_aon.sv", "rtl/namib_core.sv",
+       "rtl/namib_icg.sv"]
+TCLK = 1.5625e-6          # 640 kHz slot clock
+T_PD = 5e-6               # pd falls here
+
+INERT = re.compile(r"^x\S+\s+(\S+)\s+\1\s+\1\s+\1\s+npn13G2\b.*$", re.I | re.M)
+ANALOG_PORTS = ("p1 p1b p1d p1db p2 p2b p2d p2db cf1 cf1b cf2 cf2b cmpclk fb fbb "
+                + " ".join(f"dem{i}" for i in range(9)) + " " + " ".join(f"dem{i}b" for i in range(9))
+                + " swp swpb chop chopb ksel kselb dec decb rst_int rst_intb bs")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def env(name):
+    v = os.environ.get(name)
+    if v is None:
+        raise BenchError(f"{name} is not set (run through signoff)")
+    return v
+
+
+def compile_ctrl(run_dir):
+    r = subprocess.run(["iverilog", "-g2012", "-o", os.path.join(run_dir, "namib_ctrl.vvp")] + RTL,
+                       capture_output=True, text=True, cwd=ROOT)
+    if r.returncode != 0:
+        raise BenchError("iverilog failed:\n" + r.stderr)
+
+
+def drop_inert(net, run_dir):
+    text = open(net).read()
+    n = len(INERT.findall(text))
+    path = os.path.join(run_dir, "cells_cosim.spice")
+    with open(path, "w") as f:
+        f.write(INERT.sub("* (inert dummy left out of this bench's copy: benches/lib/cosim.py)", text))
+    return path, n
+
+
+def macro_deck(title, hdr, net, names, control, extra=""):
+    """names: the controller's outputs (gen_ctrl_cosim.NAMES); control: the lines inside .control."""
+    return f"""* {title}
+.include {hdr}
+.include {net}
+.include {ROOT}/spice/modulator.sp
+.include {ROOT}/spice/namib_sense.sp
+.include {ROOT}/benches/lib/ctrl_cosim.inc
+.options method=gear reltol=1e-4
+vdda vdda 0 {{vdd}}
+vddd vddd 0 {{vddd}}
+vclk clk 0 pulse(0 {{vddd}} {TCLK / 2} 5n 5n {TCLK / 2 - 5e-9} {TCLK})
+vpd pd 0 pwl(0 {{vddd}} {T_PD} {{vddd}} {T_PD + 5e-9} 0)
+xctl vddd 0 clk pd bs {' '.join(names)} ctrl_cosim
+xa vdda 0 pda {ANALOG_PORTS} namib_analog
+{extra}
+.control
+{control}
+.endc
+.end
+"""
+
+
+def run_deck(run_dir, name, deck, need=()):
+    with open(os.path.join(run_dir, name + ".sp"), "w") as f:
+        f.write(deck)
+    r = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=run_dir, capture_output=True, text=True)
+    log = r.stdout + r.stderr
+    with open(os.path.join(run_dir, name + ".log"), "w") as f:
+        f.write(log)
+    bad = [ln.strip() for ln in log.splitlines() if re.search(r"(?i)error|failed|too small|aborted", ln)]
+    if r.returncode != 0 or bad:
+        raise BenchError(f"ngspice run {name} failed: " + "; ".join(bad[:5]))
+    vals = dict((m.group(1), float(m.group(2)))
+                for m in re.finditer(r"^(\w+) = ([-+0-9.eE]+)\s*$", log, re.M))
+    miss = [n for n in need if n not in vals]
+    if miss:
+        raise BenchError(f"measures missing from run {name}: {miss}")
+    return log, vals
