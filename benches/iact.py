@@ -15,9 +15,8 @@ import sys
 
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
-from gen_ctrl_cosim import NAMES  # noqa: E402
 import cosim  # noqa: E402
-from cosim import TCLK, BenchError, env  # noqa: E402
+from cosim import TCLK, BenchError  # noqa: E402
 
 T_STOP = 200e-6
 
@@ -38,14 +37,8 @@ echo "a_ia = $&ma"
 
 def main():
     try:
-        d = env("SIGNOFF_DIR")
-        hdr, net = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
-        vddd = float(os.environ.get("SIGNOFF_VDDD", env("SIGNOFF_VDD")))
-        cosim.compile_ctrl(d)
-        net_a, _ = cosim.drop_inert(net, d)
-        deck = cosim.macro_deck("iact (a): analog on transistors, controller co-simulated",
-                                hdr, net_a, NAMES, control_a(vddd))
-        _, va = cosim.run_deck(d, "iact_a", deck, ["a_tb", "a_ia"])
+        va = cosim.run_macro("iact_a", "iact: analog on transistors, controller co-simulated", control_a,
+                             ["a_tb", "a_ia"])
     except BenchError as e:
         print(f"iact: {e}", file=sys.stderr)
         print("iact_failed = 1")

@@ -14,9 +14,8 @@ import sys
 
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
-from gen_ctrl_cosim import NAMES  # noqa: E402
 import cosim  # noqa: E402
-from cosim import T_PD, BenchError, env  # noqa: E402
+from cosim import T_PD, BenchError  # noqa: E402
 
 
 def control(vddd):
@@ -51,15 +50,8 @@ echo "w_c22 = $&c22"
 
 def main():
     try:
-        d = env("SIGNOFF_DIR")
-        hdr, net = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
-        vddd = float(os.environ.get("SIGNOFF_VDDD", env("SIGNOFF_VDD")))
-        cosim.compile_ctrl(d)
-        net_w, _ = cosim.drop_inert(net, d)
-        deck = cosim.macro_deck("wake: pd released from a zero state, controller co-simulated",
-                                hdr, net_w, NAMES, control(vddd))
         need = ["w_tb", "w_dv1", "w_dv2", "w_vb1", "w_vb2", "w_c11", "w_c12", "w_c21", "w_c22"]
-        _, v = cosim.run_deck(d, "wake", deck, need)
+        v = cosim.run_macro("wake", "wake: pd released from a zero state, controller co-simulated", control, need)
     except BenchError as e:
         print(f"wake: {e}", file=sys.stderr)
         print("wake_failed = 1")

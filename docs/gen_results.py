@@ -48,6 +48,15 @@ def main(out):
             continue
         limit, worst, unit, where, _least, _greatest, status = r
         lines.append(f"| {name} | {figure} | {limit} | {worst} | {unit} | {where} | {status} |")
+    sys.path.insert(0, os.path.join(os.getcwd(), "benches", "lib"))
+    from bench_times import bench_rows
+    lines += ["", "Bench run times in that run (8 cores; a run's time from its first file to its last):", "",
+              "| Bench | Runs | Longest run (s) | All runs (s) |", "|---|---|---|---|"]
+    for bench, n, longest, total in bench_rows(out):
+        lines.append(f"| {bench} | {n} | {longest:.0f} | {total:.0f} |")
+    checks = rep.get("checks", {})
+    lines += ["", "Checks: " + ", ".join(f"{k} {v.get('status')} ({v.get('seconds', 0):.0f} s)"
+                                         for k, v in checks.items() if v.get("status") != "n/a") + "."]
     readme = open("README.md").read()
     new = re.sub(r"<!-- results:begin -->.*<!-- results:end -->",
                  "<!-- results:begin -->\n" + "\n".join(lines) + "\n<!-- results:end -->", readme, flags=re.S)

@@ -9,6 +9,26 @@ import os
 import sys
 
 
+def bench_rows(out):
+    """[(bench, runs, longest s, total s)] from the run folders under out/spec."""
+    spec = os.path.join(out, "spec")
+    rows = []
+    for bench in sorted(os.listdir(spec)) if os.path.isdir(spec) else []:
+        bdir = os.path.join(spec, bench)
+        if not os.path.isdir(bdir):
+            continue
+        times = []
+        for run in os.listdir(bdir):
+            rdir = os.path.join(bdir, run)
+            if os.path.isdir(rdir):
+                mt = [os.path.getmtime(os.path.join(rdir, f)) for f in os.listdir(rdir)]
+                if mt:
+                    times.append(max(mt) - min(mt))
+        if times:
+            rows.append((bench, len(times), max(times), sum(times)))
+    return rows
+
+
 def main(out):
     rep = os.path.join(out, "report.json")
     if not os.path.isfile(rep):
@@ -17,25 +37,11 @@ def main(out):
         js = json.load(f)
     for name, res in js.get("checks", {}).items():
         print(f"check {name:<10} {res.get('status', '?'):<5} {res.get('seconds', 0):8.0f} s")
-    spec = os.path.join(out, "spec")
-    if not os.path.isdir(spec):
+    rows = bench_rows(out)
+    if not rows:
         print("bench_times: no spec runs")
-        return
-    for bench in sorted(os.listdir(spec)):
-        bdir = os.path.join(spec, bench)
-        if not os.path.isdir(bdir):
-            continue
-        times = []
-        for run in os.listdir(bdir):
-            rdir = os.path.join(bdir, run)
-            if not os.path.isdir(rdir):
-                continue
-            mt = [os.path.getmtime(os.path.join(rdir, f)) for f in os.listdir(rdir)]
-            if mt:
-                times.append(max(mt) - min(mt))
-        if times:
-            print(f"bench {bench:<12} {len(times):4d} runs   longest {max(times):7.0f} s   "
-                  f"total {sum(times):8.0f} s")
+    for bench, n, longest, total in rows:
+        print(f"bench {bench:<12} {n:4d} runs   longest {longest:7.0f} s   total {total:8.0f} s")
 
 
 if __name__ == "__main__":

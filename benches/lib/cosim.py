@@ -7,10 +7,13 @@ macro_deck(...)             the deck: corner header, cells, parents, ctrl_cosim,
                             clock and pd, then the bench's own .control lines
 run_deck(run_dir, name, deck) runs ngspice, writes NAME.log, returns (log, {name: value}) of the
                             'name = number' lines; raises BenchError on any ngspice error or failed measure
+run_macro(name, title, control, need)  all of the above for one bench run under signoff, with its control
+                            lines made by control(vddd); returns {name: value}
 """
 import os
 import re
 import subprocess
+import sys
 
 ROOT = os.getcwd()
 RTL = ["rtl/namib_ctrl_cosim.sv", "rtl/namib_ctrl.sv", "rtl/namib_aon.sv", "rtl/namib_core.sv",
@@ -90,3 +93,16 @@ def run_deck(run_dir, name, deck, need=()):
     if miss:
         raise BenchError(f"measures missing from run {name}: {miss}")
     return log, vals
+
+
+def run_macro(name, title, control, need):
+    """One co-simulated macro run in the signoff run folder; control(vddd) gives the .control lines."""
+    d = env("SIGNOFF_DIR")
+    hdr, net = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    vddd = float(os.environ.get("SIGNOFF_VDDD", env("SIGNOFF_VDD")))
+    compile_ctrl(d)
+    net_c, _ = drop_inert(net, d)
+    sys.path.insert(0, os.path.dirname(__file__))
+    from gen_ctrl_cosim import NAMES
+    _, vals = run_deck(d, name, macro_deck(title, hdr, net_c, NAMES, control(vddd)), need)
+    return vals

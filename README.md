@@ -35,6 +35,9 @@ in `signoff/pending`.
 (filled by docs/gen_results.py from the last `signoff run signoff/namib.toml`)
 <!-- results:end -->
 
+The power-down current at ff 125 °C (review R3) is the powerdown_current row's worst point above; the
+`tb` run time (about 13 minutes a run of the whole macro through one conversion) is in the bench table.
+
 ## Use
 
     make tb CORNER=ss TEMP=-40      # the whole macro, controller co-simulated: one decision, one conversion;
@@ -93,6 +96,11 @@ next 4.1 ms. The last result is lost in power-down.
   isolation) and namib_core (on the switched rail); `spice/namib_ctrl.sp` is generated from them.
 - The first bit of a conversion is 0 by rule (the comparator is reset at CONVERT entry); the DECIDE
   phase forces fb = 1, 0, 1, 1, which is 48 Cu·ΔVBE − 6 Cu·VBE0 over its 4 cycles.
+- Benches: `wake` and `iact` run the analog macro on transistors with the controller co-simulated, not
+  on transistors as the plan has it: the controller on transistors (about 6,000 PSP devices) stops with
+  "timestep too small" after reset and runs about 1 µs of circuit a minute (docs/design-notes.md). So
+  `iact` prints the analog current only, and the active-current row is open. `ipd` runs the whole
+  macro with the controller on transistors, from the power-down operating point.
 - Zero first moment under the weights is impossible for a ±1 sequence over 162 cycles (Σw = 13203
   is odd): swap leaves |Σw·s| = 1, chop 3 (docs/design-notes.md).
 

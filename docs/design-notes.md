@@ -38,3 +38,39 @@ the failures met at the level of the macro, the controller and the benches.
    bench leaves out of its copy of the netlist the dummies whose four terminals are one net (they
    carry no current) and starts from a zero state (`uic`) instead of an operating point that took
    3,800 iterations. The schematic keeps its dummies.
+7. **The controller on transistors had no supply: pda stayed at 0 V with pd high, and the analog
+   drew 13 µA in power-down at ff 125 °C.** Cause: the generated `namib_ctrl` had a port named
+   `vddd`, the name of the corner `.param` that signoff defines; on that long instance line the node
+   came out floating in ngspice 45 (a short test case of the same shape did not show it). Fix: the
+   controller's rails are `vdd_aon` and `vdd_sw` (`flow/ctrl2spice.py`), `namib_logic`'s supply port is
+   `vdd_log`, and the co-simulation wrapper's is `vdd_log`; ipd at ff 125 °C then read 1.61 µA.
+8. **The transistor-level decks stopped at their first time point from a zero state** ("timestep too
+   small" at an npn13G2 of the core), with the supplies at full value at t = 0, and again at 0.2 µs
+   with them ramped. Fix for `ipd`: it starts from the power-down operating point (pd high, every flop
+   reset, the core rail cut), which ngspice finds with gmin stepping, and averages over 20 µs of
+   transient with the clock running (2.4 minutes a run at ff 125 °C instead of over 15).
+9. **The controller on transistors could not be run through a conversion.** After reset it stopped
+   with "timestep too small" at the first clock edges (at a slot-counter net of the core) with gear
+   at reltol 1e-4 and 1e-3, trapezoidal at 1e-3, and with gmin and itl4 raised, with and without the
+   clock gate; and where it ran it did about 1 µs of circuit a minute (about 6,000 PSP devices, 30 ms
+   an iteration). Not fixed: `wake` and `iact` run the analog macro on transistors with the
+   controller co-simulated (its timing is the RTL's, from which `spice/namib_ctrl.sp` is synthesised,
+   `make ctrl-check`); `iact` therefore prints the analog current only and the active-current row
+   stands in signoff/pending.
+10. **OTA2's output common mode was 58 mV from settled when the first conversion started (wake, ss
+    −40 °C).** Cause: WAKE ran the CMFB phases once every 4 slots, four updates in all, and OTA2's
+    SC CMFB takes about 0.4 of the error an update. Fix (partial): WAKE now runs cf1 and cf2 in every
+    slot, each for the slot's first half (the core's falling-edge flops end them), eight updates:
+    23 mV at ss −40 °C. OTA1's common mode then moved from 8 to 24 mV, since its CMFB equilibrium
+    depends on the update rate. Still open: both exceed the 10 mV row at every corner run
+    (signoff/pending).
+11. **model_agreement missed at ss 27 °C: |Δμ| = 0.00217 against 0.002** (the other eight points
+    0 to 0.00037). The transistor conversion gave X = 0.53139, the model 0.53617 (63 LSB apart); the
+    model's block simulation gives VBE0 = 0.6156 V there, within 0.2 mV of tt's, while the
+    transistor result implies about 5 mV more. Cause not found yet: the same corner agrees at −40 and
+    125 °C. Attempt 1 of 3 recorded; the row stands in signoff/pending.
+12. **The planted fault "tb transient cut short" was not counted as caught.** Cause: a bench that
+    exits non-zero is an error to signoff, and a fault must turn a passing item into a failing one
+    (a crash is no catch). Fix: the R6 fault cuts the `wake` transient short and is caught by an own
+    test (`tests/faults/bench_prints.sh`) that fails when the bench prints no figure; it costs two
+    45-second runs instead of a 15-minute one.
