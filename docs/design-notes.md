@@ -65,10 +65,17 @@ the failures met at the level of the macro, the controller and the benches.
     depends on the update rate. Still open: both exceed the 10 mV row at every corner run
     (signoff/pending).
 11. **model_agreement missed at ss 27 °C: |Δμ| = 0.00217 against 0.002** (the other eight points
-    0 to 0.00037). The transistor conversion gave X = 0.53139, the model 0.53617 (63 LSB apart); the
-    model's block simulation gives VBE0 = 0.6156 V there, within 0.2 mV of tt's, while the
-    transistor result implies about 5 mV more. Cause not found yet: the same corner agrees at −40 and
-    125 °C. Attempt 1 of 3 recorded; the row stands in signoff/pending.
+    0 to 0.00037), and that point also has the largest untrimmed error, −1.5 °C. The transistor
+    conversion gave X = 0.53139, the model 0.53617. Attempt 1: the block simulation and the `core`
+    bench agree on the static values there (VBE0 = 0.6155 V, ΔVBE = 55.00 mV), so the core is not the
+    cause. Attempt 2 (from the tb waveforms of the CI run): int1's output step per cycle is
+    0.08129 V with fb = 0 at ss 27 °C against 0.08240 V at tt and ff 27 °C, and the VBE0 part is 0.7 %
+    low too, with no dependence on the integrator's level (so not OTA gain): the sampled voltages have
+    not settled. Cause: the transmission gates in the sampling path (0.3/0.6 µm in the modulator,
+    0.3/0.3 µm sense gates in the core) are both near threshold at 1.08 V for VBE of 0.56–0.62 V; at
+    −40 °C VBE is higher (the PMOS halves conduct) and at 125 °C lower (the NMOS halves do). Not fixed
+    yet: wider gates would also leak between the QA and QB nodes at ff 125 °C (an off gate sees ΔVBE
+    across it), so the fix is a switch redesign (attempt 3), and the model should carry the settling.
 12. **The planted fault "tb transient cut short" was not counted as caught.** Cause: a bench that
     exits non-zero is an error to signoff, and a fault must turn a passing item into a failing one
     (a crash is no catch). Fix: the R6 fault cuts the `wake` transient short and is caught by an own
