@@ -109,14 +109,16 @@ xqd17  vss vss vss vss npn13G2 Nx=1 selft=0
 xqd18  vss vss vss vss npn13G2 Nx=1 selft=0
 xqd19  vss vss vss vss npn13G2 Nx=1 selft=0
 
-* sense TGs (carry no bias current; minimum size, leakage at 125 C only through their junctions)
-xs0n  qb swpb vbe0 vss sg13_lv_nmos w=0.3u l=0.13u     ; swp = 0: vbe0 = QB
-xs0p  qb swp  vbe0 vdd sg13_lv_pmos w=0.3u l=0.13u
-xs1n  qa swp  vbe0 vss sg13_lv_nmos w=0.3u l=0.13u     ; swp = 1: vbe0 = QA
-xs1p  qa swpb vbe0 vdd sg13_lv_pmos w=0.3u l=0.13u
-xs2n  qa swpb vbe1 vss sg13_lv_nmos w=0.3u l=0.13u     ; swp = 0: vbe1 = QA
-xs2p  qa swp  vbe1 vdd sg13_lv_pmos w=0.3u l=0.13u
-xs3n  qb swp  vbe1 vss sg13_lv_nmos w=0.3u l=0.13u     ; swp = 1: vbe1 = QB
-xs3p  qb swpb vbe1 vdd sg13_lv_pmos w=0.3u l=0.13u
+* sense TGs (no bias current, but the sampling capacitors charge through them: 1/2 um, since 0.3/0.3 um
+* was near threshold at ss 1.08 V for VBE of 0.56-0.62 V and left dVBE unsettled at 27 C (docs/design-notes.md,
+* note 11); off, each half sees a negative VGS, so the width adds junction leakage only)
+xs0n  qb swpb vbe0 vss sg13_lv_nmos w=1u l=0.13u     ; swp = 0: vbe0 = QB
+xs0p  qb swp  vbe0 vdd sg13_lv_pmos w=2u l=0.13u
+xs1n  qa swp  vbe0 vss sg13_lv_nmos w=1u l=0.13u     ; swp = 1: vbe0 = QA
+xs1p  qa swpb vbe0 vdd sg13_lv_pmos w=2u l=0.13u
+xs2n  qa swpb vbe1 vss sg13_lv_nmos w=1u l=0.13u     ; swp = 0: vbe1 = QA
+xs2p  qa swp  vbe1 vdd sg13_lv_pmos w=2u l=0.13u
+xs3n  qb swp  vbe1 vss sg13_lv_nmos w=1u l=0.13u     ; swp = 1: vbe1 = QB
+xs3p  qb swpb vbe1 vdd sg13_lv_pmos w=2u l=0.13u
 
 .ends core

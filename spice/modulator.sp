@@ -36,6 +36,15 @@ xn a on  b vss sg13_lv_nmos w=0.3u l=0.13u   ; passes the low half (vss, vcm)
 xp a onb b vdd sg13_lv_pmos w=0.6u l=0.13u   ; passes the high half (VBE up to 0.8 V cold)
 .ends mod_tg
 
+* sampling gate, on the core's nodes (Cs and Cfb bottom plates, the DAC level): both halves sit near
+* threshold at ss 1.08 V for VBE of 0.56-0.62 V, where the 0.3/0.6 um gate left the sampled dVBE 1.35 %
+* short of settled at 27 C (docs/design-notes.md, note 11); 1/2 um gives about 3x the conductance. Off,
+* each half sees a negative VGS (its source at VBE), so the width adds junction leakage only.
+.subckt mod_tgs a b on onb vdd vss
+xn a on  b vss sg13_lv_nmos w=1u l=0.13u
+xp a onb b vdd sg13_lv_pmos w=2u l=0.13u
+.ends mod_tgs
+
 .subckt mod_sn a b on vss
 xn a on b vss sg13_lv_nmos w=0.3u l=0.13u    ; to vss only: NMOS alone
 .ends mod_sn
@@ -72,30 +81,30 @@ x2 t b cu8
 
 * ================= int1 =================
 * DAC level: m = VBE0 when fb = 1, vss when fb = 0 (fb changes only in slot 0, both phases off)
-xfb1 vbe0 m   fb fbb vdd vss mod_tg
+xfb1 vbe0 m   fb fbb vdd vss mod_tgs
 xfb0 m    vss fbb vss mod_sn
 
 * P side: Cs bottom vbe1 (p1d) -> vbe0 (p2d): +Cs dVBE; Cfb bottom m (p1d) -> vss (p2d): -fb Cfb VBE0
 xcsp  tp  bsp cu12                          ; Cs = 12 Cu = 3 pF
-xs1p  vbe1 bsp p1d p1db vdd vss mod_tg
-xs2p  vbe0 bsp p2d p2db vdd vss mod_tg
+xs1p  vbe1 bsp p1d p1db vdd vss mod_tgs
+xs2p  vbe0 bsp p2d p2db vdd vss mod_tgs
 xcfp  tp  bfp cu2                           ; Cfb, k1 part: 2 Cu
-xf1p  m   bfp p1d p1db vdd vss mod_tg
+xf1p  m   bfp p1d p1db vdd vss mod_tgs
 xf2p  bfp vss p2d vss mod_sn
 xcxp  tp  bxp cu2                           ; Cfb, k2 part: 2 more Cu, in parallel when ksel = 1
-xx1p  bfp bxp ksel kselb vdd vss mod_tg
+xx1p  bfp bxp ksel kselb vdd vss mod_tgs
 xx0p  bxp vss kselb vss mod_sn
 xt1p  vcm tp  p1 p1b vdd vss mod_tg          ; top plate to vcm while sampling
 xt2p  tp  ainp p2 p2b vdd vss mod_tg         ; top plate to the virtual ground while integrating
 * N side: Cs bottom vbe0 (p1d) -> vbe1 (p2d); Cfb bottom vss (p1d) -> m (p2d)
 xcsn  tn  bsn cu12
-xs1n  vbe0 bsn p1d p1db vdd vss mod_tg
-xs2n  vbe1 bsn p2d p2db vdd vss mod_tg
+xs1n  vbe0 bsn p1d p1db vdd vss mod_tgs
+xs2n  vbe1 bsn p2d p2db vdd vss mod_tgs
 xcfn  tn  bfn cu2
 xf1n  bfn vss p1d vss mod_sn
-xf2n  m   bfn p2d p2db vdd vss mod_tg
+xf2n  m   bfn p2d p2db vdd vss mod_tgs
 xcxn  tn  bxn cu2
-xx1n  bfn bxn ksel kselb vdd vss mod_tg
+xx1n  bfn bxn ksel kselb vdd vss mod_tgs
 xx0n  bxn vss kselb vss mod_sn
 xt1n  vcm tn  p1 p1b vdd vss mod_tg
 xt2n  tn  ainn p2 p2b vdd vss mod_tg
