@@ -7,7 +7,7 @@ figures themselves, with the run that made them, are in the README's results tab
 
 | # | Finding | Test or run | Status |
 |---|---|---|---|
-| R1 | swap must steer the units, not only the sense gates | RTL bench (`tests/rtl/tb_namib_ctrl.sv`): in every running cycle exactly one unit feeds the BJT not sensed as vbe0; `core` bench: ΔVBE > 0 in all 18 states (dvbe_min_mv) at tt, ss, ff | closed: both pass |
+| R1 | swap must steer the units, not only the sense gates | RTL bench (`tests/rtl/tb_namib_ctrl.sv`): in every running cycle exactly one unit feeds the BJT not sensed as vbe0; on transistors, the `model` bench's block simulation refuses a run in which ΔVBE of any of the 18 states lies outside 20–120 mV (960 runs in CI, every corner), and the `core` bench prints dvbe_min_mv (run by hand at tt, ss, ff before the sense gates were widened) | closed: RTL bench and the model bench's runs pass |
 | R2 | pd must reach every flop asynchronously; pda with the clock stopped | RTL bench: pd mid-CONVERT, pd with the clock stopped, release from OFF; `wake` bench from a zero state | RTL cases pass; `wake` (analog on transistors, controller co-simulated) completes from a zero state at every corner; with the controller on transistors it is not built (signoff/pending: wake_logic_transistors) |
 | R3 | power-down leakage of logic and analog | `ipd` at every corner at 125 °C, logic on transistors behind its header | met at every corner: 1.61 µA at ff, 0.33 at tt, 0.08 at ss (125 °C) |
 | R4 | "first conversion starts" defined at busy; settle figures at busy | `wake` prints t_wake_us, dvbe_err_uv, vbe0_err_mv, cm1_err_mv, cm2_err_mv, each held by a row of signoff/namib.toml | t_wake 27.0 µs at every corner (≤ 50); dvbe met but at ff 125 °C (29.5 µV); the two common-mode rows missed everywhere (signoff/pending) |
