@@ -24,9 +24,11 @@
 *   DECIDE: dec holds int2 in reset, so the comparator sees y1 alone (R8).
 * Switches: bottom-plate sampling. p1/p2 (early) open the top-plate switches, p1d/p2d (late)
 *   the bottom-plate ones, so the charge is trapped before the inputs move. Transmission gates
-*   0.3u/0.13u NMOS with 0.6u/0.13u PMOS: at ss -40 C 1.08 V with VBE0 ~ 0.8 V only the PMOS
-*   half conducts on vbe0, ~100 kohm: 0.3 us with 3 pF, far inside a 9.4 us phase. Small, for
-*   charge injection and their off leakage at 125 C (which flows out of the virtual grounds).
+*   mod_tg, 0.3u/0.13u NMOS with 0.6u/0.13u PMOS, on vcm, the virtual grounds and the integrator
+*   outputs: small, for charge injection and their off leakage at 125 C (which flows out of the
+*   virtual grounds). On the core's nodes (vbe0, vbe1, the DAC level) mod_tgs, 1u/2u: the small
+*   gate there was near threshold at ss 1.08 V for VBE of 0.56-0.62 V and left the sampled dVBE
+*   1.35 % short at 27 C (the 100 kohm hand estimate held at -40 C only; docs/design-notes.md, 11).
 * Power-down: every control low; the PMOS halves are on, the NMOS halves off; the OTAs and the
 *   core are unbiased, so no switch carries current.
 

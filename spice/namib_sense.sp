@@ -39,7 +39,8 @@ xmod vdda vss vbe0 vbe1 vcm vbp vbn vbpc vbnc
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 krange valid busy
 * logic rail header: lv PMOS, L = 0.5 um (off leakage ~1 nA/um at ff 125 C against ~18 nA/um at
 * minimum L), W = 20 um in 10 fingers: a few hundred ohms on, a few mV of droop at the ~2 uA mean
-* logic current; the clock-edge peaks come from the rail capacitor below (sizes est., checked by iact).
+* logic current (est.); the clock-edge peaks come from the rail capacitor below. Not yet checked by
+* simulation: iact runs the controller co-simulated (docs/design-notes.md, note 9).
 xhdr vddl pd vdd_log vdd_log sg13_lv_pmos w=20u l=0.5u ng=10
 * vddl reservoir: 8 Cu = 2 pF of MIM holds the rail through each clock edge
 xcl  vddl vss cu8
