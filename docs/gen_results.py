@@ -1,3 +1,6 @@
+# =============================================================================
+# gen_results.py  README results table from a signoff run
+# =============================================================================
 """Writes the README's results table from the last `signoff run signoff/namib.toml`.
 
 usage (from the project root, after the run):  python3 docs/gen_results.py [build/signoff/namib]
@@ -12,8 +15,9 @@ import re
 import subprocess
 import sys
 
-LOCKED = ["inaccuracy_trimmed", "inaccuracy_trimmed_stretch", "temp_untrimmed", "model_agreement", "resolution",
-          "resolution_stretch", "active_current", "powerdown_current", "wakeup", "ota1_phase_margin"]
+def locked_rows():
+    """Names of the locked rows, in the order of the locked limits file."""
+    return re.findall(r'\[\[spec\]\]\s*\nname = "([^"]+)"', open("signoff/namib.limits.toml").read())
 
 
 def spec_rows(path):
@@ -40,7 +44,7 @@ def main(out):
              f"{commit}; verdict **SIGNOFF {rep['verdict']}**. Schematic netlists (no layout yet). "
              "Rows marked open are in `signoff/pending` with their reasons.", "",
              "| Row | Figure | Limit | Worst | Unit | Where (worst) | Status |", "|---|---|---|---|---|---|---|"]
-    for name in LOCKED + ["works_typical"]:
+    for name in locked_rows():
         about, figure = cfg_about.get(name, ("", ""))
         r = table.get(about)
         if r is None:

@@ -1,3 +1,6 @@
+# =============================================================================
+# bench_times.py  bench run times from a signoff run
+# =============================================================================
 """Prints each bench's run times after `signoff run` (review R11), from the run folders it left.
 
 usage: python3 benches/lib/bench_times.py build/signoff/namib
@@ -7,6 +10,8 @@ counts the simulation, not the wait for a free core. Also prints each check's ti
 import json
 import os
 import sys
+
+BUDGET_MIN = 180
 
 
 def bench_rows(out):
@@ -42,6 +47,10 @@ def main(out):
         print("bench_times: no spec runs")
     for bench, n, longest, total in rows:
         print(f"bench {bench:<12} {n:4d} runs   longest {longest:7.0f} s   total {total:8.0f} s")
+    runs = sum(r[1] for r in rows)
+    total = sum(r[3] for r in rows)
+    print(f"all benches  {runs:4d} runs   {total:8.0f} s = {total / 60:.0f} CPU minutes (one thread a run; "
+          f"budget {BUDGET_MIN} minutes{', exceeded' if total > 60 * BUDGET_MIN else ''})")
 
 
 if __name__ == "__main__":

@@ -1,3 +1,6 @@
+# =============================================================================
+# cosim.py  analog macro with the controller co-simulated
+# =============================================================================
 """Shared part of the command benches that run the analog macro with the controller co-simulated.
 
 compile_ctrl(run_dir)       Icarus build of rtl/ into the run folder (d_cosim "ivlng" loads it from there)
@@ -62,7 +65,7 @@ def macro_deck(title, hdr, net, names, control, extra=""):
 .include {ROOT}/spice/modulator.sp
 .include {ROOT}/spice/namib_sense.sp
 .include {ROOT}/benches/lib/ctrl_cosim.inc
-.options method=gear reltol=1e-4
+.options klu method=gear reltol=1e-4
 vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vddd}}
 vclk clk 0 pulse(0 {{vddd}} {TCLK / 2} 5n 5n {TCLK / 2 - 5e-9} {TCLK})

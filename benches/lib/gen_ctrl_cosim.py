@@ -1,3 +1,6 @@
+# =============================================================================
+# gen_ctrl_cosim.py  writes the d_cosim wrapper of namib_ctrl
+# =============================================================================
 """Writes benches/lib/ctrl_cosim.inc, the d_cosim wrapper of namib_ctrl for ngspice benches.
 
 The bit order must equal that of rtl/namib_ctrl_cosim.sv (dout[0] first). Run from the project root:

@@ -127,10 +127,12 @@ next 4.1 ms. The last result is lost in power-down.
   isolation) and namib_core (on the switched rail); `spice/namib_ctrl.sp` is generated from them.
 - The first bit of a conversion is 0 by rule (the comparator is reset at CONVERT entry); the DECIDE
   phase forces fb = 1, 0, 1, 1, which is 48 Cu·ΔVBE − 6 Cu·VBE0 over its 4 cycles.
-- Benches: `wake` and `iact` run the analog macro on transistors with the controller co-simulated, not
-  on transistors as the plan has it: the controller on transistors (about 6,000 PSP devices) stops with
-  "timestep too small" after reset and runs about 1 µs of circuit a minute (docs/design-notes.md). So
-  `iact` prints the analog current only, and the active-current row is open. `ipd` runs the whole
+- Benches: `wake` runs the analog macro on transistors with the controller co-simulated, not on
+  transistors as the plan has it: the controller on transistors (about 5,000 PSP devices) stops with
+  "timestep too small" after reset and runs about 1 µs of circuit a minute (docs/design-notes.md).
+  `iact` takes the active current per supply pin: vdda from the co-simulated macro over the first two
+  CONVERT cycles, vddd from the controller alone on transistors over one CONVERT cycle, started from
+  the RTL's register state and checked against the RTL at every clock period. `ipd` runs the whole
   macro with the controller on transistors, from the power-down operating point.
 - Zero first moment under the weights is impossible for a ±1 sequence over 162 cycles (Σw = 13203
   is odd): swap leaves |Σw·s| = 1, chop 3 (docs/design-notes.md).

@@ -53,10 +53,17 @@ the failures met at the level of the macro, the controller and the benches.
    with "timestep too small" at the first clock edges (at a slot-counter net of the core) with gear
    at reltol 1e-4 and 1e-3, trapezoidal at 1e-3, and with gmin and itl4 raised, with and without the
    clock gate; and where it ran it did about 1 µs of circuit a minute (about 6,000 PSP devices, 30 ms
-   an iteration). Not fixed: `wake` and `iact` run the analog macro on transistors with the
-   controller co-simulated (its timing is the RTL's, from which `spice/namib_ctrl.sp` is synthesised,
-   `make ctrl-check`); `iact` therefore prints the analog current only and the active-current row
-   stands in signoff/pending.
+   an iteration). Fix, in two parts. The controller's current is taken alone, per supply pin
+   (`benches/lib/ctrl_tran.py`): the run starts inside CONVERT from the RTL's register state
+   (`benches/lib/ctrl_window.sv` prints it; each flip-flop's holding latch is set by `.ic`, so
+   ngspice finds the operating point at once), so neither reset nor the rail's power-up is crossed,
+   and its 61 outputs are compared with the RTL at every clock period. The runs still end now and
+   then with "timestep too small" 1.8 ns after a falling clock edge (the Newton solution turns NaN;
+   which edge depends on the step sequence: breakpoints every 0.5 ns through each edge ended a run
+   at 7.42 µs whether the largest step was 20 or 100 ns, and every 0.25 ns did not). Such a run is
+   kept up to its last quiet point (a quarter period after a falling edge), and the next run starts
+   there from the RTL's state with another breakpoint spacing; the bench prints how many runs it
+   took. `wake` and the vdda part of `iact` still run the controller co-simulated.
 10. **OTA2's output common mode was 58 mV from settled when the first conversion started (wake, ss
     −40 °C).** Cause: WAKE ran the CMFB phases once every 4 slots, four updates in all, and OTA2's
     SC CMFB takes about 0.4 of the error an update. Fix (partial): WAKE now runs cf1 and cf2 in every
@@ -84,3 +91,10 @@ the failures met at the level of the macro, the controller and the benches.
     (a crash is no catch). Fix: the R6 fault cuts the `wake` transient short and is caught by an own
     test (`tests/faults/bench_prints.sh`) that fails when the bench prints no figure; it costs two
     45-second runs instead of a 15-minute one.
+13. **A clock made inside the co-simulation broke it.** Generating the 640 kHz clock in the Verilog
+    wrapper instead of an analog pulse through the ADC bridge cut the whole macro's transient by
+    about a quarter (3,410 accepted time points in the first 200 µs instead of 5,747); an XSPICE
+    digital source (`d_source`) in place of the pulse saved nothing. With either, Icarus ran ahead of
+    ngspice: rejected time steps after clock edges gave "time reversal in Icarus Shim VPI", and the
+    Verilog cannot step back. Not used: the clock stays an analog source. The co-simulation's decks
+    use KLU instead, which gave the same D word at tt 27 °C in about 9 % less time.
