@@ -1,3 +1,6 @@
+# =============================================================================
+# tb.py  whole macro, one decision and one conversion
+# =============================================================================
 """tb: the whole macro in ngspice with the controller co-simulated, one DECIDE and one CONVERT.
 
 Run by signoff (command bench, cells bias core ota1 ota2 cmp), once per corner and temperature:
@@ -68,8 +71,9 @@ def main():
         t0 = time.time()
         cosim.compile_ctrl(d)
         net_tb, n_inert = cosim.drop_inert(net, d)
+        # reltol 1e-3: the same D word as 1e-4 at tt 27, ss -40 and ff 125 C in 30 % less time
         deck = cosim.macro_deck("tb: namib-sense, one DECIDE and one CONVERT, controller co-simulated",
-                                hdr, net_tb, NAMES, control(vddd))
+                                hdr, net_tb, NAMES, control(vddd), reltol=1e-3)
         need = ["t_busy_s", "t_valid_s", "bit_k"] + [f"bit_d{i}" for i in range(14)]
         log, vals = cosim.run_deck(d, "tb", deck, need)
     except BenchError as e:

@@ -57,7 +57,7 @@ def drop_inert(net, run_dir):
     return path, n
 
 
-def macro_deck(title, hdr, net, names, control, extra=""):
+def macro_deck(title, hdr, net, names, control, extra="", reltol=1e-4):
     """names: the controller's outputs (gen_ctrl_cosim.NAMES); control: the lines inside .control."""
     return f"""* {title}
 .include {hdr}
@@ -65,7 +65,7 @@ def macro_deck(title, hdr, net, names, control, extra=""):
 .include {ROOT}/spice/modulator.sp
 .include {ROOT}/spice/namib_sense.sp
 .include {ROOT}/benches/lib/ctrl_cosim.inc
-.options klu method=gear reltol=1e-4
+.options klu method=gear reltol={reltol:g}
 vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vddd}}
 vclk clk 0 pulse(0 {{vddd}} {TCLK / 2} 5n 5n {TCLK / 2 - 5e-9} {TCLK})

@@ -91,10 +91,16 @@ the failures met at the level of the macro, the controller and the benches.
     (a crash is no catch). Fix: the R6 fault cuts the `wake` transient short and is caught by an own
     test (`tests/faults/bench_prints.sh`) that fails when the bench prints no figure; it costs two
     45-second runs instead of a 15-minute one.
-13. **A clock made inside the co-simulation broke it.** Generating the 640 kHz clock in the Verilog
-    wrapper instead of an analog pulse through the ADC bridge cut the whole macro's transient by
-    about a quarter (3,410 accepted time points in the first 200 µs instead of 5,747); an XSPICE
-    digital source (`d_source`) in place of the pulse saved nothing. With either, Icarus ran ahead of
-    ngspice: rejected time steps after clock edges gave "time reversal in Icarus Shim VPI", and the
-    Verilog cannot step back. Not used: the clock stays an analog source. The co-simulation's decks
-    use KLU instead, which gave the same D word at tt 27 °C in about 9 % less time.
+13. **The `tb` bench took 1,037 s of simulation at tt 27 °C here (887 s at ff 125 °C and 952 s at
+    ss −40 °C with KLU), with other runs beside it, and a slower machine of this kind passes the
+    bench's 30-minute limit.** What was tried, each against the same deck:
+    KLU in place of the sparse solver, the same D word at tt 27 °C in about 9 % less time (kept, in
+    every co-simulated deck); reltol 1e-3 in place of 1e-4, the same D word at tt 27 °C, ss −40 °C
+    and ff 125 °C (4718 and 6075) in about 30 % less time (kept, in `tb` only: `wake` resolves
+    settle figures of a few µV); a largest step of 0.5 µs in place of 0.2 µs, 2 % fewer time points
+    (not kept); the trapezoidal rule, slower (not kept); the 640 kHz clock made inside the
+    co-simulation instead of an analog pulse through the ADC bridge, a quarter fewer time points
+    (3,410 accepted in the first 200 µs instead of 5,747), and an XSPICE digital source in place of
+    the pulse, no gain. Neither clock could be kept: Icarus then ran ahead of ngspice, every rejected
+    step after a clock edge gave "time reversal in Icarus Shim VPI", and the Verilog cannot step back.
+    The clock stays an analog source.
