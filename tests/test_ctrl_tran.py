@@ -71,3 +71,10 @@ def test_compare_passes_the_rtl_and_catches_one_wrong_output(window):
     assert ctrl_tran.compare(_waves(outs, 4, 1.2), 1.2, outs, 4, 12) == []
     misses = ctrl_tran.compare(_waves(outs, 4, 1.2, flip=(9, NAMES.index("fb"))), 1.2, outs, 4, 12)
     assert misses == [f"fb@9={1.2 if outs[9][NAMES.index('fb')] == '0' else 0.0:.3f}V"]
+
+
+def test_charge_ends_exactly_at_the_quiet_point():
+    t = np.array([0.0, 1e-6, 3e-6, 7e-6])
+    i_src = np.array([-2e-6, -2e-6, -1e-6, -1e-6])           # ngspice: current into the supply pin < 0
+    q = ctrl_tran.charge_into(t, i_src, 5e-6)
+    assert abs(q - (2e-6 * 1e-6 + 1.5e-6 * 2e-6 + 1e-6 * 2e-6)) < 1e-18

@@ -176,7 +176,7 @@ vclk clk 0 pwl({clock_pwl(vdd, t_stop, step)})
 vbs bs 0 pwl({bs_pwl(bs, vdd, start, t_stop)})
 vpd pd 0 0
 xlog vddd 0 clk pd bs {outs} namib_logic
-* estimated gate load of each control line in the analog macro
+* estimated load on every output: analog switch gates, or the SoC's inputs for data and flags
 {loads}
 {chr(10).join(ic)}
 .control
@@ -213,6 +213,14 @@ def spice_run(run_dir, name, text):
         raise BenchError(f"ngspice run {name} wrote no waveforms")
     data = np.loadtxt(out, skiprows=1, ndmin=2)
     return data, died
+
+
+def charge_into(t, i_src, t_end):
+    """Charge drawn through a source of current i_src (ngspice sign) from t = 0 to exactly t_end."""
+    keep = t < t_end
+    tt = np.append(t[keep], t_end)
+    ii = np.append(i_src[keep], np.interp(t_end, t, i_src))
+    return -np.trapezoid(ii, tt)
 
 
 def compare(data, vdd, outs, first, periods):
@@ -252,8 +260,7 @@ def run(run_dir, vdd, cycle=10, seed=4, steps=(0.5e-9, 0.25e-9, 0.4e-9), max_run
         if misses:
             raise BenchError(f"controller on transistors departs from the RTL: {len(misses)} output samples, "
                              + ", ".join(misses[:8]))
-        keep = t <= periods * TCLK + 1e-12
-        charge += -np.trapezoid(data[keep, 1], t[keep])
-        rail_min = min(rail_min, float(data[keep, 2].min()))
+        charge += charge_into(t, data[:, 1], periods * TCLK)
+        rail_min = min(rail_min, float(data[t <= periods * TCLK, 2].min()))
         first += periods
     return charge / (N_EDGES * TCLK), rail_min, runs, notes

@@ -75,7 +75,9 @@ at tt and 0.09 µA at ss, 125 °C, in the same run). The active current is the s
 tt 27 °C in that run: 4.96 µA into vdda (the analog macro, controller co-simulated, first two CONVERT
 cycles) and 1.65 µA into vddd (the controller alone on transistors over one CONVERT cycle, its outputs
 equal to the RTL's at every clock period, in two runs joined at a quiet point); the switched logic
-rail's lowest point in that cycle is 0.999 V. A `tb` run takes 742–839 s of simulation (nine runs in
+rail's lowest point in that cycle is 0.999 V. After that run the vddd charge integral was made to end
+exactly at the quiet point where two runs join; `signoff sim` of `iact` at tt 27 °C then gave
+1.6531 µA into vddd and 6.6142 µA in all. A `tb` run takes 742–839 s of simulation (nine runs in
 that run). The whole of `make test` took 2,622 s on 8 cores, and the benches' runs add up to 274 CPU
 minutes, over the 180-minute budget (signoff/pending: ci_bench_time).
 

@@ -60,7 +60,8 @@ the failures met at the level of the macro, the controller and the benches.
    and its 61 outputs are compared with the RTL at every clock period. The runs still end now and
    then with "timestep too small" 1.8 ns after a falling clock edge (the Newton solution turns NaN;
    which edge depends on the step sequence: breakpoints every 0.5 ns through each edge ended a run
-   at 7.42 µs whether the largest step was 20 or 100 ns, and every 0.25 ns did not). Such a run is
+   at 7.42 µs whether the largest step was 20 or 100 ns, and a run with breakpoints every 0.25 ns
+   from the next quiet point finished the cycle). Such a run is
    kept up to its last quiet point (a quarter period after a falling edge), and the next run starts
    there from the RTL's state with another breakpoint spacing; the bench prints how many runs it
    took. `wake` and the vdda part of `iact` still run the controller co-simulated.
