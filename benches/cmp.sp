@@ -40,7 +40,7 @@ cqb qb 0 5f
 
 .control
 * max step 2 ns: with 20 ns a fully latched StrongARM flipped at the falling clk edge in the
-* solver (no physical cause; gone at 2 ns), see docs/notes/ota2cmp.md
+* solver (no physical cause; gone at 2 ns), see doc/notes/ota2cmp.md
 tran 1n 201u 0 2n
 * supply level from the clock's high level (the deck can't read .param vdd here)
 let vh = vecmax(v(clk))/2

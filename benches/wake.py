@@ -5,7 +5,7 @@ The analog macro on transistors (namib_analog), the controller co-simulated (ben
 node from zero (uic) with pd high, pd released at 5 us. "Settled" values are read one DECIDE later, at the
 first CONVERT cycle, which has the same DEM state (pointer 0, swap 0) and the same slot: slot 0, where no
 sampling switch touches the core and both integrators are held in reset (rst_int), 0.7 us after the edge.
-The controller on transistors (the plan's wake deck) took over an hour a run here (docs/design-notes.md);
+The controller on transistors (the plan's wake deck) took over an hour a run here (doc/design-notes.md);
 its timing is the RTL's (spice/namib_ctrl.sp is synthesised from it, make ctrl-check).
 Prints t_wake_us, dvbe_err_uv, vbe0_err_mv, cm1_err_mv, cm2_err_mv; exits 1 on a failed run or measure.
 """

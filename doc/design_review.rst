@@ -3,7 +3,7 @@ namib-sense: second review of the plan
 
 Five cases were found by reading the plan and the specification (nothing was simulated by the
 review). Each is entered here in the project's words, with what was done and the test that shows
-it. The first review's findings R1-R12 and their tests are in ``docs/review.md``.
+it. The first review's findings R1-R12 and their tests are in ``doc/review-plan.md``.
 
 1. The alpha-trim leaves a PTAT VBE0 error at hot temperatures
 --------------------------------------------------------------

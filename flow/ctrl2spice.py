@@ -114,7 +114,7 @@ def main():
     if missing:
         raise SystemExit(f"ctrl2spice: outputs not driven: {missing}")
     # rails: vdd_aon (always-on, the macro's vddd pin) and vdd_sw (the switched rail). Not "vddd": a
-    # port of that name (the .param signoff defines) came out floating in ngspice 45 (docs/design-notes.md)
+    # port of that name (the .param signoff defines) came out floating in ngspice 45 (doc/design-notes.md)
     top = [f".subckt namib_ctrl clk pd bs {' '.join(NAMES)} vdd_aon vdd_sw vss",
            "xcore " + " ".join(core_map[p] for p in core_ports) + " vdd_sw vss namib_core",
            "xaon " + " ".join(aon_map[p] for p in aon_ports) + " vdd_aon vss namib_aon",

@@ -8,7 +8,7 @@
 * I_u is PTAT over rhigh, and rhigh has a strong negative TC (65 k -> 39 k for 40 squares
 * from 27 C to 125 C), so I_u rises faster than T: measured 99 / 153 / 279 nA at tt -40 / 27 /
 * 125 C, 73 nA at ss -40 C, 411 nA at ff 125 C; it follows the rhigh corner (wcs lower, bcs
-* higher). Figures: docs/notes/biascore.md.
+* higher). Figures: doc/notes/biascore.md.
 *
 * Outputs feed I_u into exactly the diode structures of benches/lib/ideal_bias.inc:
 *   vbp  unit PMOS  w=1u   l=4u  diode (in the loop)

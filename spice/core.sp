@@ -18,7 +18,7 @@
 * Sense: four TGs, no bias current (four-wire): swp = 0 -> vbe0 = QB, vbe1 = QA;
 * swp = 1 -> vbe0 = QA, vbe1 = QB. So vbe0 is always the BJT carrying 8 units.
 * Headroom: unit VDS = vdd - VBE0 - V(TG) ~ 1.08 - 0.7 = 0.38 V at ss -40 C, well above the
-* ~0.1 V a weak-inversion unit needs (measured margin in docs/notes/biascore.md).
+* ~0.1 V a weak-inversion unit needs (measured margin in doc/notes/biascore.md).
 * Power-down: vbp at vdd turns every unit off; all dem/swp lines low: TG PMOS on, nodes -> vss.
 
 .subckt core vdd vss vbp dem0 dem1 dem2 dem3 dem4 dem5 dem6 dem7 dem8
@@ -110,7 +110,7 @@ xqd18  vss vss vss vss npn13G2 Nx=1 selft=0
 xqd19  vss vss vss vss npn13G2 Nx=1 selft=0
 
 * sense TGs (no bias current, but the sampling capacitors charge through them: 1/2 um, since 0.3/0.3 um
-* was near threshold at ss 1.08 V for VBE of 0.56-0.62 V and left dVBE unsettled at 27 C (docs/design-notes.md,
+* was near threshold at ss 1.08 V for VBE of 0.56-0.62 V and left dVBE unsettled at 27 C (doc/design-notes.md,
 * note 11); off, each half sees a negative VGS, so the width adds junction leakage only)
 xs0n  qb swpb vbe0 vss sg13_lv_nmos w=1u l=0.13u     ; swp = 0: vbe0 = QB
 xs0p  qb swp  vbe0 vdd sg13_lv_pmos w=2u l=0.13u

@@ -28,7 +28,7 @@
 *   outputs: small, for charge injection and their off leakage at 125 C (which flows out of the
 *   virtual grounds). On the core's nodes (vbe0, vbe1, the DAC level) mod_tgs, 1u/2u: the small
 *   gate there was near threshold at ss 1.08 V for VBE of 0.56-0.62 V and left the sampled dVBE
-*   1.35 % short at 27 C (the 100 kohm hand estimate held at -40 C only; docs/design-notes.md, 11).
+*   1.35 % short at 27 C (the 100 kohm hand estimate held at -40 C only; doc/design-notes.md, 11).
 * Power-down: every control low; the PMOS halves are on, the NMOS halves off; the OTAs and the
 *   core are unbiased, so no switch carries current.
 
@@ -40,7 +40,7 @@ xp a onb b vdd sg13_lv_pmos w=0.6u l=0.13u   ; passes the high half (VBE up to 0
 
 * sampling gate, on the core's nodes (Cs and Cfb bottom plates, the DAC level): both halves sit near
 * threshold at ss 1.08 V for VBE of 0.56-0.62 V, where the 0.3/0.6 um gate left the sampled dVBE 1.35 %
-* short of settled at 27 C (docs/design-notes.md, note 11); 1/2 um gives about 3x the conductance. Off,
+* short of settled at 27 C (doc/design-notes.md, note 11); 1/2 um gives about 3x the conductance. Off,
 * each half sees a negative VGS (its source at VBE), so the width adds junction leakage only.
 .subckt mod_tgs a b on onb vdd vss
 xn a on  b vss sg13_lv_nmos w=1u l=0.13u

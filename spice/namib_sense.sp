@@ -31,7 +31,7 @@ xmod vdda vss vbe0 vbe1 vcm vbp vbn vbpc vbnc
 .ends namib_analog
 
 * (its supply port is not named vddd: a port of that name, the corner .param signoff defines, came out
-* floating in ngspice 45 on a long instance line; docs/design-notes.md)
+* floating in ngspice 45 on a long instance line; doc/design-notes.md)
 .subckt namib_logic vdd_log vss clk pd bs
 + p1 p1b p1d p1db p2 p2b p2d p2db cf1 cf1b cf2 cf2b cmpclk fb fbb
 + dem0 dem1 dem2 dem3 dem4 dem5 dem6 dem7 dem8 dem0b dem1b dem2b dem3b dem4b dem5b dem6b dem7b dem8b
@@ -40,7 +40,7 @@ xmod vdda vss vbe0 vbe1 vcm vbp vbn vbpc vbnc
 * logic rail header: lv PMOS, L = 0.5 um (off leakage ~1 nA/um at ff 125 C against ~18 nA/um at
 * minimum L), W = 20 um in 10 fingers: a few hundred ohms on, a few mV of droop at the ~2 uA mean
 * logic current (est.); the clock-edge peaks come from the rail capacitor below. Not yet checked by
-* simulation: iact runs the controller co-simulated (docs/design-notes.md, note 9).
+* simulation: iact runs the controller co-simulated (doc/design-notes.md, note 9).
 xhdr vddl pd vdd_log vdd_log sg13_lv_pmos w=20u l=0.5u ng=10
 * vddl reservoir: 8 Cu = 2 pF of MIM holds the rail through each clock edge
 xcl  vddl vss cu8

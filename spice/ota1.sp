@@ -8,7 +8,7 @@
 *   output slews symmetrically and no cascode is starved on a full step); each NMOS sink
 *   1.05 uA; fold reference 75 nA; two boost amplifiers 75 nA each.
 *   Total 2.35 uA at tt 27 C (budget 2.0 uA: 6 I_u of tail would give 2.0 uA but leaves the
-*   k2 step at ff 125 C at 10 uV instead of 5 uV; see docs/notes/ota1.md).
+*   k2 step at ff 125 C at 10 uV instead of 5 uV; see doc/notes/ota1.md).
 * Chopping: chop = 1 is the straight state (inp -> xm1). The input chopper swaps the inputs;
 *   the output choppers swap the folding nodes (pair + sinks) between the NMOS cascodes and
 *   the PMOS sources between the PMOS cascodes, so the offsets of the pair, the sinks and

@@ -29,7 +29,7 @@ xm2   outp inn  ns   ns   sg13_lv_pmos w=16u l=4u ng=4
 *     Vds ~ n Ut ln 32 = 90 mV (-40 C) .. 155 mV (125 C), just above its 4 Ut at every
 *     temperature, and the output may swing down to ~0.22 V (tt) / ~0.32 V (ff 125 C, where
 *     both devices need ~0.15 V) before the cascode leaves saturation. (A cascode gated by vcm = 0.45 V left the sink 0.29 V at ff
-*     125 C and lost the gain below outputs of 0.43 V; see docs/notes/ota2cmp.md.)
+*     125 C and lost the gain below outputs of 0.43 V; see doc/notes/ota2cmp.md.)
 *     vbnc is not in the shared port list, so the OTA makes its own: one unit PMOS from vbp
 *     (+150 nA at tt; off in pd with vbp = vdd, and vnc falls to vss).
 xmb   vnc  vbp  vdd  vdd  sg13_lv_pmos w=1u   l=4u
@@ -54,7 +54,7 @@ xcrn  rtn  rbn  cap_cmim w=8.1u l=8.1u
 * its gate at vdd passes it (at ss -40 C 1.08 V it is weak, ~MOhm, but it only has to charge
 * 100 fF within a 9 us phase). No PMOS halves: at ff 125 C the PMOS drain-to-n-well leakage
 * (reverse bias ~1.2 V) put ~160 pA into cmc, which 48 fF refresh caps can't cancel within
-* a 25 us cycle: the output common mode fell 40-95 mV (docs/notes/ota2cmp.md).
+* a 25 us cycle: the output common mode fell 40-95 mV (doc/notes/ota2cmp.md).
 * cf1b/cf2b are therefore unused (kept in the port list of the shared interface).
 * cf1: rtp/rtn -> vcm, rbp/rbn -> vbn
 xs1   rtp  cf1  vcm  vss  sg13_lv_nmos w=0.3u l=0.13u

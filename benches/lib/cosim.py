@@ -5,7 +5,7 @@
 
 compile_ctrl(run_dir)       Icarus build of rtl/ into the run folder (d_cosim "ivlng" loads it from there)
 drop_inert(netlist, run_dir) a copy of the cells' netlist without the dummy npn13G2 whose four terminals
-                            are one net (no current flows in them; each costs time, see docs/design-notes.md)
+                            are one net (no current flows in them; each costs time, see doc/design-notes.md)
 macro_deck(...)             the deck: corner header, cells, parents, ctrl_cosim, namib_analog, supplies,
                             clock and pd, then the bench's own .control lines
 run_deck(run_dir, name, deck) runs ngspice, writes NAME.log, returns (log, {name: value}) of the

@@ -16,7 +16,7 @@ temperature 30 C; `option temp` changes the temperature, so the mismatch draw is
 The deck prints every figure as `name = value`; `parse_log` collects them, and `simulate` refuses a
 run in which any analysis failed (each must open its own new plot; a failed one leaves the previous
 plot current, whose values would otherwise be read again) or whose results are implausible.
-Notes: docs/notes/model.md.
+Notes: doc/notes/model.md.
 """
 import math
 import os

@@ -1,7 +1,7 @@
 # Design notes: bias and core (first cut)
 
 Later change: the four sense gates of the core are now 1/2 um (NMOS/PMOS) instead of 0.3/0.3 um, so that the
-sampled dVBE settles at ss 1.08 V (docs/design-notes.md, note 11). The figures below were made with the
+sampled dVBE settles at ss 1.08 V (doc/design-notes.md, note 11). The figures below were made with the
 0.3/0.3 um gates and were not re-run.
 
 Blocks: `spice/bias.sp`, `spice/core.sp`. Benches: `benches/bias.sp`, `benches/core.sp`.

@@ -106,4 +106,4 @@ alone is 20–23 mK everywhere. Per-cycle equivalents at tt 27 °C: kT/C 43 µV,
   expected small; not separated here).
 - The `.noise` is taken in one DEM state of nominal devices; by symmetry every state has the same spectrum.
 - With the real bias, OTA1's output common mode in this bench's operating point is +30 mV at ff 125 °C
-  (+14 mV in `docs/notes/ota1.md` with the ideal bias); the bench refuses more than 50 mV.
+  (+14 mV in `doc/notes/ota1.md` with the ideal bias); the bench refuses more than 50 mV.

@@ -3,7 +3,7 @@
 The first design review of the plan found R1–R12. Each row names the test or run that covers it and
 its status. "Bench" rows are figures printed by a bench that `signoff run` runs; the
 figures themselves, with the run that made them, are in the README's results table and in
-`docs/notes/`. The second review's cases are in `doc/design_review.rst`.
+`doc/notes/`. The second review's cases are in `doc/design_review.rst`.
 
 | # | Finding | Test or run | Status |
 |---|---|---|---|

@@ -1,7 +1,7 @@
 # namib-sense: design notes
 
 Each design failure met, with its cause and fix. The blocks' own notes, with their figures and the
-runs that made them, are in `docs/notes/`: `biascore.md` (bias, core), `ota1.md`, `ota2cmp.md`
+runs that made them, are in `doc/notes/`: `biascore.md` (bias, core), `ota1.md`, `ota2cmp.md`
 (OTA2, comparator), `model.md` (model bench), `resolution.md` (resolution bench). This page holds
 the failures met at the level of the macro, the controller and the benches.
 
