@@ -48,10 +48,40 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # what .ci/run calls
-test: pytest rtl-test ctrl-check signoff
+test: pytest rtl-test ctrl-check layout signoff
 
+# the drawn core alone (DRC, LVS, extraction, its own row and layout fault), then the whole macro
 signoff:
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
-layout pex:
-	@echo "make $@: the drawn core is not built yet (signoff/pending: namib:layout)"; exit 1
+# the drawn core: GDS from the klayout.db script, then the kit's two DRC decks on one thread
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+DRC_DECKS   := $(KIT_KLAYOUT)/tech/drc
+LAYOUT_DIR  := build/layout
+
+$(LAYOUT_DIR)/core.gds: layout/core.py
+	mkdir -p $(LAYOUT_DIR)
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/core.py -rd out=$@
+
+# Magic's extraction through signoff, with the schematic's selft = 0 put back on the npn13G2
+$(LAYOUT_DIR)/core_pex.spice: $(LAYOUT_DIR)/core.gds spice/core.sp layout/pex_selft.py
+	signoff extract signoff/core.toml core -j 1 -D own_extraction= --to $(LAYOUT_DIR)/magic
+	$(PYTHON) layout/pex_selft.py $(LAYOUT_DIR)/magic/core.spice $@
+
+layout: $(LAYOUT_DIR)/core.gds $(LAYOUT_DIR)/core_pex.spice
+	rm -f $(LAYOUT_DIR)/drc_main.lyrdb $(LAYOUT_DIR)/drc_extra.lyrdb
+	klayout -b -r $(DRC_DECKS)/ihp-sg13g2.drc -rd input=$(CURDIR)/$< -rd topcell=core \
+	    -rd report=$(CURDIR)/$(LAYOUT_DIR)/drc_main.lyrdb -rd log=$(CURDIR)/$(LAYOUT_DIR)/drc_main.log \
+	    -rd run_mode=flat -rd thr=1 -rd no_recommended=false > $(LAYOUT_DIR)/drc_main.out 2>&1
+	klayout -b -r $(DRC_DECKS)/rule_decks/sg13g2_maximal.drc -rd input=$(CURDIR)/$< -rd topcell=core \
+	    -rd report=$(CURDIR)/$(LAYOUT_DIR)/drc_extra.lyrdb -rd log=$(CURDIR)/$(LAYOUT_DIR)/drc_extra.log \
+	    -rd run_mode=flat -rd thr=1 > $(LAYOUT_DIR)/drc_extra.out 2>&1
+	$(PYTHON) layout/drc_count.py $(LAYOUT_DIR)/drc_main.lyrdb $(LAYOUT_DIR)/drc_extra.lyrdb
+
+# tb and the model bench on the extracted core; needs the core's layout and extracted keys in $(CONFIG)
+pex: layout
+	@grep -q '^extracted *= *"$(LAYOUT_DIR)/core_pex.spice"' $(CONFIG) || \
+	    { echo "make pex: $(CONFIG) gives the core no extracted netlist, so the schematic would be simulated"; exit 1; }
+	signoff sim $(CONFIG) tb --corner $(CORNER) --at temp=$(TEMP)
+	signoff sim $(CONFIG) model --corner $(CORNER) --at temp=$(TEMP)
