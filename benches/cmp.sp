@@ -1,14 +1,10 @@
-* cmp bench: decisions at 40 kHz (clk high in slot 15 of 16, 1.5625 us), +-0.5 mV differential
-* inputs at common modes 0.35, 0.45 and 0.55 V, q checked after every decision; decision delay;
-* mean supply current over six decisions; standby (= power-down: clk, rst low) current;
-* rst forcing q = 0 (at start and before the last decision, whose result must then be defined).
-* Each input is a floating summing node: driven through 0.5 pF by its source, with 10 Mohm from
-* the source for the DC level (tau 5 us: floating during a decision, recovered within a cycle),
-* so kickback moves it as it would in the modulator; kick_*_mv report how much.
-* The expected q alternates, so a comparator stuck or too slow fails the count; q is read after
-* clk has fallen, so the hold through precharge is checked too.
+* cmp bench: loop comparator decisions, delay, current and kickback
+*=====================================================================
+* cmp.sp  comparator decisions, delay, current and kickback
+*=====================================================================
 .param T=1.5625u tc=25u dv=0.5m
 
+*--- stimulus ---------------------------------------------------------
 vddc vddc 0 {vdd}
 * clk: slot 15 of every 25 us cycle
 vclk clk 0 pulse(0 {vdd} {15*T} 10n 10n {T-10n} {16*T})
@@ -26,11 +22,14 @@ vidp sp cms pwl(0 {dv/2} 26u {dv/2} 26.1u {-dv/2} 51u {-dv/2} 51.1u {dv/2} 76u {
 vidn sn cms pwl(0 {-dv/2} 26u {-dv/2} 26.1u {dv/2} 51u {dv/2} 51.1u {-dv/2} 76u {-dv/2} 76.1u {dv/2} 101u {dv/2}
 + 101.1u {-dv/2} 126u {-dv/2} 126.1u {dv/2} 151u {dv/2} 151.1u {-dv/2})
 * floating summing nodes
+* 10 Mohm with 0.5 pF (5 us) lets each input float through a decision and recover within a cycle,
+* so kickback moves it as it would in the modulator.
 csp  sp inp 0.5p
 rsp  sp inp 10meg
 csn  sn inn 0.5p
 rsn  sn inn 10meg
 
+*--- comparator -------------------------------------------------------
 x1 vddc 0 inp inn clk rst q qb cmp
 cq  q  0 5f
 cqb qb 0 5f
@@ -38,9 +37,10 @@ cqb qb 0 5f
 .options method=gear reltol=1e-4
 .save v(clk) v(rst) v(q) v(qb) v(inp) v(inn) v(sp) v(sn) i(vddc)
 
+*--- transient and measures -------------------------------------------
 .control
-* max step 2 ns: with 20 ns a fully latched StrongARM flipped at the falling clk edge in the
-* solver (no physical cause; gone at 2 ns), see doc/notes/ota2cmp.md
+* max step 2 ns, because with 20 ns a fully latched StrongARM flipped at the falling clk edge in
+* the solver
 tran 1n 201u 0 2n
 * supply level from the clock's high level (the deck can't read .param vdd here)
 let vh = vecmax(v(clk))/2
@@ -49,6 +49,7 @@ let npass = 0
 let nfail = 0
 let tdmax = 0
 let nodelay = 0
+* decisions: q alternates, so a stuck or slow comparator fails the count
 foreach k 0 1 2 3 4 5 6 7
   let tclk = $k*25u + 15*1.5625u + 5n
   * q is checked 0.9 us after clk has fallen: the SR latch must hold it through precharge

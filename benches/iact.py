@@ -1,15 +1,9 @@
 # =============================================================================
 # iact.py  active supply current, both pins, logic on transistors
 # =============================================================================
-"""The active current is taken per supply pin, in two runs:
-  vdda  the analog macro on transistors with the controller co-simulated, from pd release through WAKE
-        and DECIDE, mean over the first two CONVERT cycles (benches/lib/cosim.py);
-  vddd  the controller alone on transistors (benches/lib/ctrl_tran.py), started inside CONVERT from the
-        RTL's register state, mean over one CONVERT cycle of 16 clock periods, its outputs checked
-        against the RTL at every period.
-Prints i_vdda_ua, i_vddd_ua, i_active_ua (their sum), vddl_min_v (the switched rail's lowest point)
-and vddd_runs (how many runs the vddd part took, benches/lib/ctrl_tran.py); exits 1 on any failed run
-or measure.
+"""The two pins come from two runs, because the controller on transistors cannot be run through a
+whole conversion: vdda from the macro with the controller co-simulated, vddd from the controller alone
+over one CONVERT cycle (benches/lib/ctrl_tran.py).
 """
 import os
 import sys
@@ -20,9 +14,10 @@ import cosim  # noqa: E402
 import ctrl_tran  # noqa: E402
 from cosim import TCLK, BenchError  # noqa: E402
 
-T_STOP = 200e-6
+T_STOP = 210e-6
 
 
+# vdda: mean over the first two CONVERT cycles
 def control_a(vddd):
     return f"""save v(busy) i(vdda)
 tran 0.1u {T_STOP} uic

@@ -1,12 +1,10 @@
-* ipd: power-down current, both supply pins together, from a transient with pd high and the clock running.
-* The whole macro with its controller on transistors (benches/lib/macro.inc). The run starts from the
-* power-down operating point (pd high: every flop reset asynchronously, the core rail cut by its header,
-* the analog cut at the top), then 25 us of transient with the 640 kHz clock; the mean is taken over the
-* last 20 us (12.8 clock periods). The plan's zero start (uic) stalled at the first time point or ran past
-* the bench's 15 minutes (doc/design-notes.md).
-* Options here: trapezoidal integration, reltol 1e-3 (the deck measures a mean current; the transistor
-* logic is about 6,000 PSP devices).
-* Prints i_pd_ua (total), i_pd_vdda_ua, i_pd_vddd_ua; exits 1 on a failed measure.
+* ipd bench: power-down current of the whole macro
+*=====================================================================
+* ipd.sp  power-down current, both supply pins
+*=====================================================================
+* The run starts from the power-down operating point, not from zero: a zero start stalled at its
+* first time point or ran past the bench's limit (doc/design-notes.md). The mean is taken over the
+* last 20 us of 25 us with the clock running.
 .include benches/lib/macro.inc
 vpd pd 0 {vddd}
 .options method=trap reltol=1e-3

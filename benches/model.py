@@ -1,16 +1,6 @@
-"""bench model: trimmed temperature error of one mismatch sample at one corner and temperature.
-
-Run by signoff (command bench; SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_TEMP, SIGNOFF_VDD set).
-1. One ngspice session (model/namib/blocks.py): bias + core through the 18 DEM states at 30 C and at T;
-   OTA1 and OTA2 gain (and OTA1 offset) on the real bias at both; int1's capacitor arrays with mismatch.
-2. The behavioural loop (namib.modulator.run, DECIDE + 162 cycles) at 30 C -> X30, range -> alpha =
-   trim_alpha(X30) -> the loop at T -> T_dec with that alpha; trimmed_err_c = T_dec - T.
-3. Itemised: the same with ideal capacitors, with infinite OTA gain, with OTA1's offset removed, and
-   the front end alone (ideal X, no loop or quantisation); untrimmed_err_c with alpha0.
-4. From the model alone (R7/R8): X = 0.25..0.85 in both ranges at this run's VBE0: largest |y1|, |y2|,
-   and sweep_ok = 1 if every conversion stayed unclipped and decoded X within 2 LSB.
-Prints `name = number`; exits 1 when a simulation or a parse fails (no figure is printed then).
-"""
+# =============================================================================
+# model.py  trimmed error of one sample from the model
+# =============================================================================
 import os
 import sys
 import time
@@ -86,12 +76,15 @@ def main():
     t_sim = time.time() - t0
     c = decoder.load_constants()
 
+    # trimmed error and its terms
+
     err, err_u, ct, c30, alpha = trimmed_error(res, t_run, c)
     err_ic = trimmed_error(res, t_run, c, ideal_caps=True)[0]
     err_ig = trimmed_error(res, t_run, c, inf_gain=True)[0]
     err_no = trimmed_error(res, t_run, c, no_offset=True)[0]
     err_fe = frontend_error(res, t_run, c, c30.k2, ct.k2)
 
+    # swing sweep
     cs, cf1, cf2, ci1, ci2, cu = blocks.loop_caps(res.run.caps)
     prm_t = blocks.loop_params(res.run)
     y1m, y2m, sweep_ok, sweep_lsb = swing_sweep(float(np.mean(res.run.vbe0)), prm_t)
@@ -135,7 +128,7 @@ def main():
         "cs_cfb_k2": cs / cf2,
         "k2_k1_ratio_err_ppm": 1e6 * ((cs / cf2) / (cs / cf1) * 2.0 - 1.0),
         "cint1_k2_k1": ci2 / ci1,
-        # R7/R8 sweep, model alone at this run's VBE0
+        # swing sweep, model alone at this run's VBE0
         "y1_swing_max_v": y1m,
         "y2_swing_max_v": y2m,
         "sweep_ok": int(sweep_ok),

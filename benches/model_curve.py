@@ -1,9 +1,9 @@
+# =============================================================================
+# model_curve.py  model error curve over temperature, one corner
+# =============================================================================
 """make model: the model's error curve at one corner (nominal sample), after the alpha-trim at 30 C.
 
-usage: python3 benches/model_curve.py --corner tt --temp -40:125:5   (or --temp 27, or --temp a,b,c)
-Runs the `model` bench through `signoff sim` at every temperature in one call (signoff runs them side by
-side), reads each run's full output, and prints the curve (trimmed and untrimmed error, range, X) and its
-worst point (namib.trim.worst_point). Exits non-zero if any run failed or printed no figure.
+--temp takes one value, a list (a,b,c) or a range (-40:125:5).
 """
 import argparse
 import glob
@@ -34,6 +34,8 @@ def main():
     a = ap.parse_args()
     temps = temps_of(a.temp)
     at = "temp=" + ",".join(f"{t:g}" for t in temps)
+
+    # all temperatures in one call, then each run's log
     r = subprocess.run(["signoff", "sim", a.config, "model", "--corner", a.corner, "--at", at, "--samples", "0"],
                        capture_output=True, text=True)
     runs = {}
@@ -44,6 +46,8 @@ def main():
             continue
         vals = dict((k, float(v)) for k, v in re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", open(log).read(), re.M))
         runs[float(m.group(1))] = vals
+
+    # curve and worst point
     rows, missing = [], []
     for t in temps:
         v = runs.get(float(t))

@@ -1,113 +1,136 @@
-* ota1_pm: phase margin of the first-integrator loop, OTA1 in its integrating phase
-*
-* Two copies of the loop, range k1 (Cfb 2 Cu, Cint1 16 Cu) and k2 (Cfb 4 Cu, Cint1 32 Cu),
-* Cu = 250 fF ideal capacitors; Cs = 12 Cu a side; 1 pF load a side (int2 sampling + sum + wire).
-* In the integrating phase the input plates of Cs and Cfb sit on low-impedance references
-* (vcm here, an AC ground), their other plates on the virtual ground, Cint1 from each output to
-* the opposite virtual ground. Chop state: straight (chop = 1, chopb = 0). CMFB state of the
-* integrating phase: cf2 = 1 (switched caps across output and cmc), cf1 = 0.
-*
-* Loop breaking: a differential voltage injection (+-0.5 V AC) in series between each virtual
-* ground node (vg*) and the OTA input pin (i*). The OTA input is a gate (tens of fF) and the
-* network behind vg* is ~7.5 pF, so the single voltage injection reads the loop gain within
-* ~1 %. The DC path is never cut, so the bias point is kept by the loop itself:
-*   - 100 MOhm from each virtual ground to a buffered copy of the opposite output (a unity
-*     VCVS, so the output sees no resistive load) closes the differential loop at DC, in
-*     parallel with Cint1 (unity feedback below ~200 Hz; not larger: junction leakage onto
-*     the virtual ground at 125 C is ~0.1-1 nA);
-*   - the SC CMFB node cmc has no DC path, so for the operating point it is tied through
-*     10 MOhm (x1.cmc, an inner net of the cell) to a replica of the CMFB's equilibrium,
-*     cmc = vbn + out_cm - vcm (the charge balance the switched caps reach in operation),
-*     clamped to 0..0.6 V. Both elements act far below the
-*     loop's unity-gain frequency, and the circuit is symmetric, so the differential loop
-*     gain does not see them.
-* T = -v(vg_diff) / v(i_diff).  pm = 180 + phase(T) at |T| = 1; pm_deg and gbw_khz are those
-* of the range with the smaller margin.
-* a0_db: the OTA's own differential gain v(out_diff)/v(i_diff) at 10 mHz (below its dominant pole;
-* its output sees only capacitors, as in operation).
-* i_ota1_ua: current into the k1 copy's vdd pin, from a transient with all controls static.
+*=====================================================================
+* ota1_pm.sp  first-integrator loop gain, real bias and core
+*=====================================================================
+* Two copies of int1 frozen in its integrating phase (p2, p2d, cf2 on; fb = 1; chop straight),
+* range k1 (ksel = 0) and k2 (ksel = 1), each with its own bias and core and the modulator's own
+* arrays and gates. The loop is broken by a differential voltage injection between each virtual
+* ground and the OTA pin. Only the operating point needs the two DC helpers below, and both act
+* far below the loop's unity-gain frequency: 100 Mohm from each virtual ground to a buffered copy
+* of the opposite output, and 10 Mohm from the inner CMFB net cmc to a clamped replica of the SC
+* loop's equilibrium (cmc = vbn + out_cm - vcm).
 
-.include benches/lib/ideal_bias.inc
+.include spice/modulator.sp
 
-vsup vdd 0 {vdd}
-xbias vdd 0 vbp vbn vbpc vbnc vcm ideal_bias
-vchop chop 0 {vdd}
-vchopb chopb 0 0
-vcf1 cf1 0 0
-vcf1b cf1b 0 {vdd}
-vcf2 cf2 0 {vdd}
-vcf2b cf2b 0 0
+*--- one int1 in its integrating phase ----------------------------------
+.subckt int1_p2 vdd ksel kselb
+vpd   pd    0     0
+vpdb  pdb   0     {vdd}
+vhi   hi    0     {vdd}
+xbias vdd 0 pd pdb vbp vbn vbpc vbnc vcm bias
+xcore vdd 0 vbp hi 0 0 0 0 0 0 0 0 0 hi hi hi hi hi hi hi hi 0 hi vbe0 vbe1 core
+xcvcm vcm 0 cu8                                             ; modulator's vcm reservoir
 
-* ---- range k1
-vi1 vdd1 vdd 0
-x1 vdd1 0 a1p a1n o1p o1n vcm vbp vbn vbpc vbnc chop chopb cf1 cf1b cf2 cf2b ota1
-vj1p a1p g1p dc 0 ac 0.5
-vj1n a1n g1n dc 0 ac 0.5 180
-cs1p g1p vcm 3p
-cs1n g1n vcm 3p
-cf1p g1p vcm 0.5p
-cf1n g1n vcm 0.5p
-ci1p o1n g1p 4p
-ci1n o1p g1n 4p
-rd1p g1p sv1p 100Meg
-rd1n g1n sv1n 100Meg
-esv1p sv1p 0 o1n 0 1
-esv1n sv1n 0 o1p 0 1
-cl1p o1p 0 1p
-cl1n o1n 0 1p
-rcm1 x1.cmc cmr1 10Meg
-ecm1 cmr1 0 vol='max(0, min(0.6, v(vbn) + (v(o1p) + v(o1n))/2 - v(vcm)))'
+* DAC level (fb = 1)
+xfb1  vbe0 m    hi 0 vdd 0 mod_tgs
+xfb0  m    0    0 0 mod_sn
 
-* ---- range k2
-vi2 vdd2 vdd 0
-x2 vdd2 0 a2p a2n o2p o2n vcm vbp vbn vbpc vbnc chop chopb cf1 cf1b cf2 cf2b ota1
-vj2p a2p g2p dc 0 ac 0.5
-vj2n a2n g2n dc 0 ac 0.5 180
-cs2p g2p vcm 3p
-cs2n g2n vcm 3p
-cf2p g2p vcm 1p
-cf2n g2n vcm 1p
-ci2p o2n g2p 8p
-ci2n o2p g2n 8p
-rd2p g2p sv2p 100Meg
-rd2n g2n sv2n 100Meg
-esv2p sv2p 0 o2n 0 1
-esv2n sv2n 0 o2p 0 1
-cl2p o2p 0 1p
-cl2n o2n 0 1p
-rcm2 x2.cmc cmr2 10Meg
-ecm2 cmr2 0 vol='max(0, min(0.6, v(vbn) + (v(o2p) + v(o2n))/2 - v(vcm)))'
+* P side
+xcsp  tp   bsp  cu12
+xs1p  vbe1 bsp  0 hi vdd 0 mod_tgs
+xs2p  vbe0 bsp  hi 0 vdd 0 mod_tgs
+xcfp  tp   bfp  cu2
+xf1p  m    bfp  0 hi vdd 0 mod_tgs
+xf2p  bfp  0    hi 0 mod_sn
+xcxp  tp   bxp  cu2
+xx1p  bfp  bxp  ksel kselb vdd 0 mod_tgs
+xx0p  bxp  0    kselb 0 mod_sn
+xt1p  vcm  tp   0 hi vdd 0 mod_tg
+xt2p  tp   gp   hi 0 vdd 0 mod_tg
 
-* start the operating point search at the intended bias: from zero, with the replica
-* unclamped, the search found a spurious solution at ff 125 C (cmc and vbn above vdd)
-.nodeset v(o1p)=0.45 v(o1n)=0.45 v(o2p)=0.45 v(o2n)=0.45 v(vbn)=0.25
+* N side
+xcsn  tn   bsn  cu12
+xs1n  vbe0 bsn  0 hi vdd 0 mod_tgs
+xs2n  vbe1 bsn  hi 0 vdd 0 mod_tgs
+xcfn  tn   bfn  cu2
+xf1n  bfn  0    0 0 mod_sn
+xf2n  m    bfn  hi 0 vdd 0 mod_tgs
+xcxn  tn   bxn  cu2
+xx1n  bfn  bxn  ksel kselb vdd 0 mod_tgs
+xx0n  bxn  0    kselb 0 mod_sn
+xt1n  vcm  tn   0 hi vdd 0 mod_tg
+xt2n  tn   gn   hi 0 vdd 0 mod_tg
+
+* integrating caps and reset gates
+xiap  gp   outn cu16
+xibp  gp   kbp  cu16
+xkp   kbp  outn ksel kselb vdd 0 mod_tg
+xian  gn   outp cu16
+xibn  gn   kbn  cu16
+xkn   kbn  outp ksel kselb vdd 0 mod_tg
+xr1p  gp   outn 0 hi vdd 0 mod_tg
+xr1n  gn   outp 0 hi vdd 0 mod_tg
+
+* loop break
+vjp   ap   gp   dc 0 ac 0.5
+vjn   an   gn   dc 0 ac 0.5 180
+vio   vdd  vo   0
+xota  vo 0 ap an outp outn vcm vbp vbn vbpc vbnc hi 0 0 hi hi 0 ota1
+
+* int2 input and CIFF sum on the outputs (y2 held at vcm)
+xc2p  t2p  b2p  cu1
+xu1p  outp b2p  hi 0 vdd 0 mod_tg
+xu3p  vcm  t2p  hi 0 vdd 0 mod_tg
+xc2n  t2n  b2n  cu1
+xu1n  outn b2n  hi 0 vdd 0 mod_tg
+xu3n  vcm  t2n  hi 0 vdd 0 mod_tg
+xa1p  cinp s1p  cu1
+xa2p  cinp s2p  cu2
+xv1p  outp s1p  hi 0 vdd 0 mod_tg
+xv2p  vcm  s2p  hi 0 vdd 0 mod_tg
+xa1n  cinn s1n  cu1
+xa2n  cinn s2n  cu2
+xv1n  outn s1n  hi 0 vdd 0 mod_tg
+xv2n  vcm  s2n  hi 0 vdd 0 mod_tg
+
+* DC helpers
+rdp   gp   svp  100Meg
+rdn   gn   svn  100Meg
+esvp  svp  0    outn 0 1
+esvn  svn  0    outp 0 1
+rcm   xota.cmc cmr 10Meg
+ecm   cmr  0    vol='max(0, min(0.6, v(vbn) + (v(outp) + v(outn))/2 - v(vcm)))'
+.ends int1_p2
+
+*--- the two ranges -----------------------------------------------------
+vsup  vdd   0     {vdd}
+vhi   hi    0     {vdd}
+xk1   vdd  0  hi int1_p2
+xk2   vdd  hi 0  int1_p2
+
+.nodeset v(xk1.outp)=0.45 v(xk1.outn)=0.45 v(xk2.outp)=0.45 v(xk2.outn)=0.45
++ v(xk1.vbn)=0.25 v(xk2.vbn)=0.25
+
 .control
 set noaskquit
 set fail = 0
 op
-let ocm1_mv = 1000*((v(o1p) + v(o1n))/2 - v(vcm))
-let ocm2_mv = 1000*((v(o2p) + v(o2n))/2 - v(vcm))
-* operating point of the k1 copy, for the headroom notes
-let v_tail = v(x1.tail)
-let v_fold = v(x1.d1)
-let v_ptop = v(x1.u1)
-let v_cmc = v(x1.cmc)
-let v_bn = v(vbn)
-let v_bnc = v(vbnc)
-let v_bp = v(vbp)
-let v_bpc = v(vbpc)
-let v_vg = v(g1p)
-print ocm1_mv ocm2_mv v_tail v_fold v_ptop v_cmc v_bn v_bnc v_bp v_bpc v_vg
-if abs(ocm1_mv) > 50
-  set fail = 1
-end
-if abs(ocm2_mv) > 50
+let ocm1_mv = 1000*((v(xk1.outp) + v(xk1.outn))/2 - v(xk1.vcm))
+let ocm2_mv = 1000*((v(xk2.outp) + v(xk2.outn))/2 - v(xk2.vcm))
+let vcm_v   = v(xk1.vcm)
+let v_tail  = v(xk1.xota.tail)
+let v_fold  = v(xk1.xota.d1)
+let v_ref   = v(xk1.xota.vref)
+let v_ptop  = v(xk1.xota.u1)
+let v_cmc   = v(xk1.xota.cmc)
+let v_gb    = v(xk1.xota.gb1)
+let v_bn    = v(xk1.vbn)
+let v_bp    = v(xk1.vbp)
+let v_bpc   = v(xk1.vbpc)
+let v_bnc   = v(xk1.vbnc)
+let v_pcas  = v(xk1.xota.t1)
+let v_vg    = v(xk1.gp)
+print ocm1_mv ocm2_mv vcm_v v_tail v_fold v_ref v_ptop v_pcas v_cmc v_gb v_bn v_bnc v_bp v_bpc v_vg
+if abs(ocm1_mv) > 50 or abs(ocm2_mv) > 50
   set fail = 1
 end
 
-* idle current from a transient (controls static)
+* leakage out of cmc and the cs plates on it (cf2 on), supplied through the 10 Mohm helper
+let i_cmc_leak_pa = 1e12*(v(xk1.cmr) - v(xk1.xota.cmc))/10e6
+print i_cmc_leak_pa
+
+* idle current, from a transient with every control static
 tran 20n 4u
-let iv = -i(vi1)
+let iv = i(v.xk1.vio)
 let iq = -1
 meas tran iq avg iv from=2u to=4u
 if iq > 0
@@ -118,20 +141,20 @@ else
   set fail = 1
 end
 
+* loop gain
 ac dec 40 10m 100Meg
-let t1 = -(v(g1p) - v(g1n)) / (v(a1p) - v(a1n))
-let t2 = -(v(g2p) - v(g2n)) / (v(a2p) - v(a2n))
-let a1 = (v(o1p) - v(o1n)) / (v(a1p) - v(a1n))
+let t1   = -(v(xk1.gp) - v(xk1.gn)) / (v(xk1.ap) - v(xk1.an))
+let t2   = -(v(xk2.gp) - v(xk2.gn)) / (v(xk2.ap) - v(xk2.an))
+let a1   = (v(xk1.outp) - v(xk1.outn)) / (v(xk1.ap) - v(xk1.an))
 let t1db = db(t1)
 let t2db = db(t2)
 let t1ph = cph(t1) * 180 / pi
 let t2ph = cph(t2) * 180 / pi
 let a1db = db(a1)
-* sentinels: a failed meas leaves these untouched
-let f1 = -1
-let f2 = -1
-let ph1 = -1000
-let ph2 = -1000
+let f1   = -1
+let f2   = -1
+let ph1  = -1000
+let ph2  = -1000
 meas ac f1 when t1db=0 fall=1
 meas ac f2 when t2db=0 fall=1
 if f1 > 0
@@ -140,26 +163,24 @@ end
 if f2 > 0
   meas ac ph2 find t2ph at=f2
 end
+
+* figures
 if f1 > 0 and f2 > 0 and ph1 > -999 and ph2 > -999
-  let pm_k1_deg = 180 + ph1
-  let pm_k2_deg = 180 + ph2
-  let pm_deg = pm_k1_deg
-  let gbw_khz = f1 / 1000
-  if pm_k2_deg < pm_k1_deg
-    let pm_deg = pm_k2_deg
-    let gbw_khz = f2 / 1000
-  end
+  let pm_k1_deg  = 180 + ph1
+  let pm_k2_deg  = 180 + ph2
   let gbw_k1_khz = f1 / 1000
   let gbw_k2_khz = f2 / 1000
+  let pm_deg     = pm_k1_deg
+  let gbw_khz    = gbw_k1_khz
+  if pm_k2_deg < pm_k1_deg
+    let pm_deg  = pm_k2_deg
+    let gbw_khz = gbw_k2_khz
+  end
   print pm_deg pm_k1_deg pm_k2_deg gbw_khz gbw_k1_khz gbw_k2_khz
 else
   echo "pm_deg = FAIL"
-  echo "pm_k1_deg = FAIL"
-  echo "pm_k2_deg = FAIL"
-  echo "gbw_khz = FAIL"
   set fail = 1
 end
-* OTA open-loop gain at 10 mHz (first point), below its dominant pole
 let a0_db = a1db[0]
 if a0_db > 0
   print a0_db

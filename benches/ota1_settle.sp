@@ -1,172 +1,228 @@
-* ota1_settle: settling of one first-integrator step on the real OTA1
-*
-* Two copies, range k1 (Cs 3 pF, Cfb 0.5 pF, Cint1 4 pF) and k2 (Cs 3 pF, Cfb 1 pF, Cint1 8 pF),
-* 1 pF load a side, ideal switches (ron 1 kOhm). Chop state: straight (chop = 1).
-* Sequence (times in us):
-*   0 - 1.5    rst closes each Cint1 (OTA in unity feedback: defined start, outputs at the CM)
-*   0 - 2.0    p1: Cs and Cfb sample; Cs input plates at vcm +- vs/2, their other plates at vcm
-*   2.0 - 3.5625  non-overlap (one slot)
-*   3.5625 ... p2: Cs input plates to vcm, Cs and Cfb to the virtual grounds: the charge
-*              Cs*vs moves onto Cint1: a 0.3 V differential output step (vs = 0.4 V in k1,
-*              0.8 V in k2, since Cint1 doubles there)
-* The SC CMFB runs with cf1 = p1 and cf2 = p2 (its timing in operation). Its node cmc has no DC
-* path, so for the operating point only it is tied through a switch (x*.cmc, an inner net) to
-* the CMFB's equilibrium (cmc = vbn + out_cm - vcm, clamped to 0..0.6 V); the switch opens at 1 us, long before the
-* step, and the SC CMFB holds the common mode from then on.
-* settle_err_uv: |v_diff(t_edge + 8 us) - v_diff(t_edge + 30 us)|, the worse range; the final
-*   value is taken 30 us after the edge, with p2 held (the circuit is symmetric, so common-mode
-*   leakage onto the virtual grounds does not move the differential output).
-* cm_err_mv: output common mode minus vcm at t_edge + 8 us, the larger in magnitude.
-* Resolution: reltol 1e-6 (the same figures to 0.1 uV as with 1e-5), so values below ~1 uV
-* are at the simulator's floor. err_k2_*us_uv give the settling trajectory for the notes.
+*=====================================================================
+* ota1_settle.sp  first-integrator steps from the real core
+*=====================================================================
+* Two copies of int1 (k1 and k2), each with its own bias and core, sampling the core through
+* the modulator's gates at slot timing. Time 0 is the start of slot 1 of cycle 0. The cycles
+* alternate fb = 0, 1, 0, 1 so that y1 stays near zero, and the p2 of cycle 3 (the fb = 1 step,
+* Cfb sharing charge with vbe0) is held on for 30 us so that its settled value is known.
+* For the first 0.5 us the outputs are held at vcm and the inner CMFB net cmc at vbn. Up to
+* 50 us the CMFB updates at the slot rate, as in WAKE, so that the output common mode has
+* settled before the measured step.
 
-.include benches/lib/ideal_bias.inc
-.options method=gear reltol=1e-6 vntol=1e-9 abstol=1e-14
+.include spice/modulator.sp
+.options method=gear reltol=1e-5 vntol=1e-9 abstol=1e-14
 
-.param tedge=3.5625u
-.param tr=10n
-vsup vdd 0 {vdd}
-xbias vdd 0 vbp vbn vbpc vbnc vcm ideal_bias
-vchop chop 0 {vdd}
-vchopb chopb 0 0
-* switch controls (0 / vdd), p1 = cf1, p2 = cf2
-vp1  p1  0 pwl(0 {vdd} 2u {vdd} {2u+tr} 0)
-vp1b p1b 0 pwl(0 0 2u 0 {2u+tr} {vdd})
-vp2  p2  0 pwl(0 0 {tedge} 0 {tedge+tr} {vdd})
-vp2b p2b 0 pwl(0 {vdd} {tedge} {vdd} {tedge+tr} 0)
-vrst rst 0 pwl(0 {vdd} 1.5u {vdd} {1.5u+tr} 0)
-vini ini 0 pwl(0 {vdd} 1u {vdd} {1u+tr} 0)
+.param tslot=1.5625u tcyc=25u tr=10n
+.param tedge={3*25u + 8*1.5625u}
+
+*--- one int1 with its bias, core and neighbours -------------------------
+.subckt int1 vdd ksel kselb p1 p1b p1d p1db p2 p2b p2d p2db rst rstb fb fbb ini cf1 cf1b cf2 cf2b
+vpd   pd    0     0
+vpdb  pdb   0     {vdd}
+vhi   hi    0     {vdd}
+xbias vdd 0 pd pdb vbp vbn vbpc vbnc vcm bias
+xcore vdd 0 vbp hi 0 0 0 0 0 0 0 0 0 hi hi hi hi hi hi hi hi 0 hi vbe0 vbe1 core
+xcvcm vcm 0 cu8
+
+* DAC level
+xfb1  vbe0 m    fb fbb vdd 0 mod_tgs
+xfb0  m    0    fbb 0 mod_sn
+
+* P side
+xcsp  tp   bsp  cu12
+xs1p  vbe1 bsp  p1d p1db vdd 0 mod_tgs
+xs2p  vbe0 bsp  p2d p2db vdd 0 mod_tgs
+xcfp  tp   bfp  cu2
+xf1p  m    bfp  p1d p1db vdd 0 mod_tgs
+xf2p  bfp  0    p2d 0 mod_sn
+xcxp  tp   bxp  cu2
+xx1p  bfp  bxp  ksel kselb vdd 0 mod_tgs
+xx0p  bxp  0    kselb 0 mod_sn
+xt1p  vcm  tp   p1 p1b vdd 0 mod_tg
+xt2p  tp   gp   p2 p2b vdd 0 mod_tg
+
+* N side
+xcsn  tn   bsn  cu12
+xs1n  vbe0 bsn  p1d p1db vdd 0 mod_tgs
+xs2n  vbe1 bsn  p2d p2db vdd 0 mod_tgs
+xcfn  tn   bfn  cu2
+xf1n  bfn  0    p1d 0 mod_sn
+xf2n  m    bfn  p2d p2db vdd 0 mod_tgs
+xcxn  tn   bxn  cu2
+xx1n  bfn  bxn  ksel kselb vdd 0 mod_tgs
+xx0n  bxn  0    kselb 0 mod_sn
+xt1n  vcm  tn   p1 p1b vdd 0 mod_tg
+xt2n  tn   gn   p2 p2b vdd 0 mod_tg
+
+* integrating caps and reset
+xiap  gp   outn cu16
+xibp  gp   kbp  cu16
+xkp   kbp  outn ksel kselb vdd 0 mod_tg
+xian  gn   outp cu16
+xibn  gn   kbn  cu16
+xkn   kbn  outp ksel kselb vdd 0 mod_tg
+xr1p  gp   outn rst rstb vdd 0 mod_tg
+xr1n  gn   outp rst rstb vdd 0 mod_tg
+
+vio   vdd  vo   0
+xota  vo 0 gp gn outp outn vcm vbp vbn vbpc vbnc hi 0 cf1 cf1b cf2 cf2b ota1
+
+* int2 input (its virtual ground held at vcm)
+xc2p  t2p  b2p  cu1
+xu1p  outp b2p  p2d p2db vdd 0 mod_tg
+xu2p  vcm  b2p  p1d p1db vdd 0 mod_tg
+xu3p  vcm  t2p  p2 p2b vdd 0 mod_tg
+xu4p  t2p  vcm  p1 p1b vdd 0 mod_tg
+xc2n  t2n  b2n  cu1
+xu1n  outn b2n  p2d p2db vdd 0 mod_tg
+xu2n  vcm  b2n  p1d p1db vdd 0 mod_tg
+xu3n  vcm  t2n  p2 p2b vdd 0 mod_tg
+xu4n  t2n  vcm  p1 p1b vdd 0 mod_tg
+
+* CIFF sum (y2 held at vcm)
+xa1p  cinp s1p  cu1
+xa2p  cinp s2p  cu2
+xv1p  outp s1p  p2d p2db vdd 0 mod_tg
+xv2p  vcm  s2p  p2d p2db vdd 0 mod_tg
+xw1p  vcm  s1p  p1d p1db vdd 0 mod_tg
+xw2p  vcm  s2p  p1d p1db vdd 0 mod_tg
+xz1p  vcm  cinp p1 p1b vdd 0 mod_tg
+xa1n  cinn s1n  cu1
+xa2n  cinn s2n  cu2
+xv1n  outn s1n  p2d p2db vdd 0 mod_tg
+xv2n  vcm  s2n  p2d p2db vdd 0 mod_tg
+xw1n  vcm  s1n  p1d p1db vdd 0 mod_tg
+xw2n  vcm  s2n  p1d p1db vdd 0 mod_tg
+xz1n  vcm  cinn p1 p1b vdd 0 mod_tg
+
+* start-up hold: outputs at vcm, cmc at vbn
+scm   xota.cmc vbn  ini 0 swi
+sop   outp     vcm  ini 0 swi
+son   outn     vcm  ini 0 swi
 .model swi sw vt=0.5 vh=0.05 ron=1k roff=1e14
-* input levels of the two copies (vs differential)
-vin1p i1p vcm 0.2
-vin1n i1n vcm -0.2
-vin2p i2p vcm 0.4
-vin2n i2n vcm -0.4
+.ends int1
 
-* ---- range k1
-x1 vdd 0 g1p g1n o1p o1n vcm vbp vbn vbpc vbnc chop chopb p1 p1b p2 p2b ota1
-* Cs: input plate l1*, virtual-ground plate r1*
-s1a l1p i1p p1 0 swi
-s1b l1p vcm p2 0 swi
-s1c r1p vcm p1 0 swi
-s1d r1p g1p p2 0 swi
-s1e l1n i1n p1 0 swi
-s1f l1n vcm p2 0 swi
-s1g r1n vcm p1 0 swi
-s1h r1n g1n p2 0 swi
-cs1p l1p r1p 3p
-cs1n l1n r1n 3p
-* Cfb: input plate at vcm (fb = 0 this cycle), other plate to vcm in p1, virtual ground in p2
-s1i f1p vcm p1 0 swi
-s1j f1p g1p p2 0 swi
-s1k f1n vcm p1 0 swi
-s1l f1n g1n p2 0 swi
-cf1p f1p vcm 0.5p
-cf1n f1n vcm 0.5p
-ci1p o1n g1p 4p
-ci1n o1p g1n 4p
-s1r o1n g1p rst 0 swi
-s1s o1p g1n rst 0 swi
-cl1p o1p 0 1p
-cl1n o1n 0 1p
-s1m x1.cmc cmr1 ini 0 swi
-ecm1 cmr1 0 vol='max(0, min(0.6, v(vbn) + (v(o1p) + v(o1n))/2 - v(vcm)))'
+*--- phases -------------------------------------------------------------
+* p1 slots 1-6, p1d 1-7, p2 9-14, p2d 9-15, shifted so that t = 0 is slot 1; cycle 3's p2 held
+vsup  vdd   0     {vdd}
+vhi   hi    0     {vdd}
+vp1s  p1s   0     pulse({vdd} 0 {6*tslot} {tr} {tr} {10*tslot-tr} {tcyc})
+vp1ds p1ds  0     pulse({vdd} 0 {7*tslot} {tr} {tr} {9*tslot-tr} {tcyc})
+vp2s  p2s   0     pulse(0 {vdd} {8*tslot} {tr} {tr} {6*tslot-tr} {tcyc})
+vp2ds p2ds  0     pulse(0 {vdd} {8*tslot} {tr} {tr} {7*tslot-tr} {tcyc})
+vhold hold  0     pwl(0 0 {tedge+1u} 0 {tedge+1u+tr} {vdd})
+bp1   p1    0     v = min(v(p1s), {vdd} - v(hold))
+bp1d  p1d   0     v = min(v(p1ds), {vdd} - v(hold))
+bp2   p2    0     v = max(v(p2s), v(hold))
+bp2d  p2d   0     v = max(v(p2ds), v(hold))
+bp1b  p1b   0     v = {vdd} - v(p1)
+bp1db p1db  0     v = {vdd} - v(p1d)
+bp2b  p2b   0     v = {vdd} - v(p2)
+bp2db p2db  0     v = {vdd} - v(p2d)
+vrst  rst   0     pwl(0 {vdd} {7*tslot} {vdd} {7*tslot+tr} 0)
+brstb rstb  0     v = {vdd} - v(rst)
+vini  ini   0     pwl(0 {vdd} 0.5u {vdd} {0.5u+tr} 0)
+* CMFB phases: slot-rate updates up to 50 us as in WAKE, then cf1 = p1 and cf2 = p2
+vwk   wk    0     pwl(0 1 50u 1 {50u+tr} 0)
+vf1   f1    0     pulse(0 {vdd} 0 {tr} {tr} {tslot/2-tr} {2*tslot})
+vf2   f2    0     pulse(0 {vdd} {tslot} {tr} {tr} {tslot/2-tr} {2*tslot})
+bcf1  cf1   0     v = v(wk)*v(f1) + (1 - v(wk))*v(p1)
+bcf2  cf2   0     v = v(wk)*v(f2) + (1 - v(wk))*v(p2)
+bcf1b cf1b  0     v = {vdd} - v(cf1)
+bcf2b cf2b  0     v = {vdd} - v(cf2)
+* fb: 0 in cycles 0 and 2, 1 in cycles 1 and 3 (changes in slot 0)
+vfb   fb    0     pwl(0 0 {tcyc-tslot} 0 {tcyc-tslot+tr} {vdd} {2*tcyc-tslot} {vdd} {2*tcyc-tslot+tr} 0
++                     {3*tcyc-tslot} 0 {3*tcyc-tslot+tr} {vdd})
+bfbb  fbb   0     v = {vdd} - v(fb)
 
-* ---- range k2
-x2 vdd 0 g2p g2n o2p o2n vcm vbp vbn vbpc vbnc chop chopb p1 p1b p2 p2b ota1
-s2a l2p i2p p1 0 swi
-s2b l2p vcm p2 0 swi
-s2c r2p vcm p1 0 swi
-s2d r2p g2p p2 0 swi
-s2e l2n i2n p1 0 swi
-s2f l2n vcm p2 0 swi
-s2g r2n vcm p1 0 swi
-s2h r2n g2n p2 0 swi
-cs2p l2p r2p 3p
-cs2n l2n r2n 3p
-s2i f2p vcm p1 0 swi
-s2j f2p g2p p2 0 swi
-s2k f2n vcm p1 0 swi
-s2l f2n g2n p2 0 swi
-cf2p f2p vcm 1p
-cf2n f2n vcm 1p
-ci2p o2n g2p 8p
-ci2n o2p g2n 8p
-s2r o2n g2p rst 0 swi
-s2s o2p g2n rst 0 swi
-cl2p o2p 0 1p
-cl2n o2n 0 1p
-s2m x2.cmc cmr2 ini 0 swi
-ecm2 cmr2 0 vol='max(0, min(0.6, v(vbn) + (v(o2p) + v(o2n))/2 - v(vcm)))'
+*--- the two ranges -----------------------------------------------------
+xk1   vdd 0  hi p1 p1b p1d p1db p2 p2b p2d p2db rst rstb fb fbb ini cf1 cf1b cf2 cf2b int1
+xk2   vdd hi 0  p1 p1b p1d p1db p2 p2b p2d p2db rst rstb fb fbb ini cf1 cf1b cf2 cf2b int1
 
-* start the operating point search at the intended bias: from zero, with the replica
-* unclamped, the search found a spurious solution at ff 125 C (cmc and vbn above vdd)
-.nodeset v(o1p)=0.45 v(o1n)=0.45 v(o2p)=0.45 v(o2n)=0.45 v(vbn)=0.25
+.nodeset v(xk1.outp)=0.45 v(xk1.outn)=0.45 v(xk2.outp)=0.45 v(xk2.outn)=0.45
++ v(xk1.vbn)=0.25 v(xk2.vbn)=0.25 v(xk1.vbe0)=0.65 v(xk2.vbe0)=0.65 v(xk1.vbe1)=0.62 v(xk2.vbe1)=0.62
+
 .control
 set noaskquit
 set fail = 0
-save o1p o1n o2p o2n vcm
-tran 5n 34u 0 5n
-let vd1 = v(o1p) - v(o1n)
-let vd2 = v(o2p) - v(o2n)
-let vc1 = (v(o1p) + v(o1n))/2 - v(vcm)
-let vc2 = (v(o2p) + v(o2n))/2 - v(vcm)
+save xk1.outp xk1.outn xk2.outp xk2.outn xk1.vcm xk2.vcm xk1.vbe0 xk1.vbe1 xk2.vbe0 xk2.vbe1
+tran 5n 120u 0 50n
+let vd1 = v(xk1.outp) - v(xk1.outn)
+let vd2 = v(xk2.outp) - v(xk2.outn)
+let vc1 = (v(xk1.outp) + v(xk1.outn))/2 - v(xk1.vcm)
+let vc2 = (v(xk2.outp) + v(xk2.outn))/2 - v(xk2.vcm)
+
+* read points (edge at 87.5 us): before it, 8 us, end of p2 (9.3 us), settled (30 us)
 let a1 = -99
 let b1 = -99
+let e1 = -99
+let z1 = -99
 let a2 = -99
 let b2 = -99
+let e2 = -99
+let z2 = -99
 let c1 = -99
 let c2 = -99
 let tend = -1
-meas tran a1 find vd1 at=11.5625u
-meas tran b1 find vd1 at=33.5625u
-meas tran a2 find vd2 at=11.5625u
-meas tran b2 find vd2 at=33.5625u
-meas tran c1 find vc1 at=11.5625u
-meas tran c2 find vc2 at=11.5625u
-meas tran tend find time at=33.9u
-* settling trajectory of the k2 copy (for the notes): error at 1, 2, 4, 6 us after the edge
-let e1 = -99
-let e2 = -99
-let e4 = -99
-let e6 = -99
-meas tran e1 find vd2 at=4.5625u
-meas tran e2 find vd2 at=5.5625u
-meas tran e4 find vd2 at=7.5625u
-meas tran e6 find vd2 at=9.5625u
-if a1 < -98 or b1 < -98 or a2 < -98 or b2 < -98 or c1 < -98 or c2 < -98 or tend < 0
+meas tran z1 find vd1 at=87.4u
+meas tran a1 find vd1 at=95.5u
+meas tran e1 find vd1 at=96.8u
+meas tran b1 find vd1 at=117.5u
+meas tran z2 find vd2 at=87.4u
+meas tran a2 find vd2 at=95.5u
+meas tran e2 find vd2 at=96.8u
+meas tran b2 find vd2 at=117.5u
+let g1 = -99
+let g2 = -99
+let h1 = -99
+let h2 = -99
+meas tran g1 find v(xk1.vbe0) at=96.8u
+meas tran h1 find v(xk1.vbe0) at=117.5u
+meas tran g2 find v(xk2.vbe0) at=96.8u
+meas tran h2 find v(xk2.vbe0) at=117.5u
+meas tran c1 find vc1 at=96.8u
+meas tran c2 find vc2 at=96.8u
+meas tran tend find time at=118u
+if a1 < -98 or b1 < -98 or e1 < -98 or z1 < -98 or a2 < -98 or b2 < -98 or e2 < -98 or z2 < -98
   set fail = 1
 end
+if c1 < -98 or c2 < -98 or tend < 0 or g1 < 0 or g2 < 0 or h1 < 0 or h2 < 0
+  set fail = 1
+end
+
+* figures
 if $fail = 0
-  let step_k1_mv = 1000*b1
-  let step_k2_mv = 1000*b2
-  let settle_k1_uv = 1e6*abs(a1 - b1)
-  let settle_k2_uv = 1e6*abs(a2 - b2)
+  let step_k1_mv    = 1000*(b1 - z1)
+  let step_k2_mv    = 1000*(b2 - z2)
+  let settle_k1_uv  = 1e6*abs(e1 - b1)
+  let settle_k2_uv  = 1e6*abs(e2 - b2)
+  let settle_8us_k1_uv = 1e6*abs(a1 - b1)
+  let settle_8us_k2_uv = 1e6*abs(a2 - b2)
   let settle_err_uv = settle_k1_uv
   if settle_k2_uv > settle_k1_uv
     let settle_err_uv = settle_k2_uv
   end
-  let cm_k1_mv = 1000*c1
-  let cm_k2_mv = 1000*c2
+  let cm_k1_mv  = 1000*c1
+  let cm_k2_mv  = 1000*c2
   let cm_err_mv = cm_k1_mv
   if abs(cm_k2_mv) > abs(cm_k1_mv)
     let cm_err_mv = cm_k2_mv
   end
-  print step_k1_mv step_k2_mv settle_k1_uv settle_k2_uv settle_err_uv cm_k1_mv cm_k2_mv cm_err_mv
-  let err_k2_1us_uv = 1e6*abs(e1 - b2)
-  let err_k2_2us_uv = 1e6*abs(e2 - b2)
-  let err_k2_4us_uv = 1e6*abs(e4 - b2)
-  let err_k2_6us_uv = 1e6*abs(e6 - b2)
-  print err_k2_1us_uv err_k2_2us_uv err_k2_4us_uv err_k2_6us_uv
-  * step must be about 0.3 V differential in both ranges
-  if abs(step_k1_mv) < 250 or abs(step_k2_mv) < 250
-    echo "ota1_settle: the step is not ~0.3 V"
+  print step_k1_mv step_k2_mv settle_k1_uv settle_k2_uv settle_8us_k1_uv settle_8us_k2_uv
+  print settle_err_uv cm_k1_mv cm_k2_mv cm_err_mv
+
+  * the core's share: vbe0 at the end of p2 against its held value
+  let vbe0_k1_err_uv = 1e6*(g1 - h1)
+  let vbe0_k2_err_uv = 1e6*(g2 - h2)
+  print vbe0_k1_err_uv vbe0_k2_err_uv
+  * k1's fb = 1 step is small when hot, where k2 is the range in use
+  if abs(step_k1_mv) < 5 or abs(step_k2_mv) < 5
+    echo "ota1_settle: no step"
     set fail = 1
   end
 end
 if $fail = 1
   echo "settle_err_uv = FAIL"
-  echo "cm_err_mv = FAIL"
   echo "ota1_settle: FAILED (a measure failed or the transient was cut short)"
   quit 1
 end

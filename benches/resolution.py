@@ -1,37 +1,21 @@
 #!/usr/bin/env python3
-"""resolution: rms temperature noise of one 162-cycle conversion, ESTIMATED (row `resolution`).
+# =============================================================================
+# resolution.py  estimated rms temperature noise of one conversion
+# =============================================================================
+"""ngspice devices are silent in transient, so no noisy conversion is simulated. The .noise spectra of
+the nodes the loop samples are carried through the sampling instants and the decimation weights here,
+with every term written as an equivalent dVBE error v_n (int1) or int2 step error dy2_n:
 
-ngspice devices are silent in transient, so this bench does not simulate a noisy conversion. It writes one
-deck (bias + core + OTA1 + OTA2 at the run's corner and temperature, one ngspice session), takes .noise
-spectra of the nodes whose voltage the switched-capacitor loop samples, and carries each one through the
-sampling instants and the decimation weights in Python:
-
-    X = D / sum(w),  w_n = N - n + 1.  An error charge dQ_n entering int1 in cycle n moves X by
-        dX = sum_n w_n dQ_n / (sum_n w_n * Cfb * VBE0)        (the loop balances weighted charge)
-    An error dy2_n entering int2 (volts of y2 step) moves X by
-        dX = sum_n dy2_n / (c * g * sum_n w_n),  c = C2in / Cint2,  g = 2 Cfb VBE0 / Cint1 = VBE0 / 4
-    (int2 sums y1, and its final state is bounded: int2's errors are shaped by int1's gain).
-    Every term is written as an equivalent error v_n of dVBE (volts), dX = (k / VBE0) sum w_n v_n / sum w,
-    or directly as dy2_n for int2.
-
-For a noise v(t) of one-sided density S(f) sampled at instants t_n with coefficients a_n:
-    var(sum a_n v(t_n)) = integral_0^inf S(f) |sum_n a_n exp(j 2 pi f t_n)|^2 df
-integrated on a fine grid up to 20 fs (by FFT: the sums are periodic in fs), and above it with |.|^2 replaced by its mean sum(a_n^2).
-This keeps the 1/f part honest: the chopped OTA1 gets a_n = w_n chop_n, whose sum and first moment vanish,
-so its 1/f noise drops out; unchopped terms (core, int2) keep theirs down to F_LO = 0.1 Hz.
-
-T: dT/dX of the decoder (namib.decoder, nominal constants) at the run's X. Quantisation: the behavioural
-model (namib.modulator.run) over a fine sweep of X around the run's X; it is deterministic, not noise, and
-is itemised (quant_mk) and added in rms to the noise (res_est_mk); res_noise_mk is the noise alone.
-
-Prints name = number lines; exits non-zero when ngspice or any parse fails. Files only in SIGNOFF_DIR.
+    dX = (k / VBE0) sum w_n v_n / sum w
+    dX = sum dy2_n / (c g sum w),  c = C2in / Cint2,  g = 2 Cfb VBE0 / Cint1 = VBE0 / 4
 """
 import math
 import os
+import re
 import subprocess
 import sys
 
-# one thread: the machine's cores are shared, and the sums below are FFTs, not large matrix products
+# one thread, because the cores are shared and the sums below are FFTs
 for _v in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(_v, "1")
 
@@ -158,10 +142,34 @@ echo resolution_deck_done
 .end
 """
 
-# per-device noise vectors of the core (names as ngspice gives them to the kit's devices in spice/core.sp)
-GROUP_UNIT = "onoise_n.xc.xmu{}.nsg13_lv_pmos"
-GROUP_QA = "onoise_q.xc.xqa{}.qnpn13g2"
-GROUP_QB = "onoise_q.xc.xqb{}.qnpn13g2"
+# per-device noise vectors of the core, by the instance names that the core's netlist gives them
+GROUP_UNIT = "onoise_n.xc.{}.nsg13_lv_pmos"
+GROUP_NPN = "onoise_q.xc.{}.qnpn13g2"
+
+
+def core_devices(netlist):
+    """Instance names of the unit sources u0..u8 and of the QA and QB devices, found by their nets:
+    the schematic and the extraction name them differently."""
+    text = open(netlist).read()
+    m = re.search(r"^\.subckt\s+core\b.*?^\.ends", text, flags=re.M | re.S | re.I)
+    if not m:
+        fail("the netlist holds no core")
+    units, qa, qb = {}, [], []
+    for line in m.group(0).splitlines():
+        tok = line.lower().split()
+        if len(tok) < 6 or not tok[0].startswith("x"):
+            continue
+        name, nets, model = tok[0], tok[1:5], tok[5]
+        if model == "sg13_lv_pmos" and nets[1] == "vbp" and nets[3] == "vdd":
+            ends = {nets[0], nets[2]}
+            unit = [n for n in ends if re.fullmatch(r"u\d", n)]
+            if len(unit) == 1 and "vdd" in ends:
+                units[int(unit[0][1])] = name
+        elif model == "npn13g2" and nets[0] == nets[1] and nets[2] == "vss":
+            {"qa": qa, "qb": qb}.get(nets[0], []).append(name)
+    if sorted(units) != list(range(9)) or len(qa) != 8 or len(qb) != 8:
+        fail(f"core devices not found by their nets: {len(units)} units, {len(qa)} QA, {len(qb)} QB")
+    return [units[i] for i in range(9)], qa, qb
 
 NOISES = [  # (file stem, output node pair)
     ("core_dv", "v(vbe0,vbe1)"),
@@ -192,10 +200,11 @@ def write_deck(run_dir):
             # per-device contributions (the trailing 1 asks for them), grouped by how DEM and swap move them
             noises.append(f"noise {node} vnin dec 20 {F_LO} 1g 1")
             noises.append(f"setplot {spec_plot}")
-            noises.append("let su1 = " + GROUP_UNIT.format(0) + "^2")
-            noises.append("let su8 = (" + " + ".join(GROUP_UNIT.format(i) + "^2" for i in range(1, 9)) + ") / 8")
-            noises.append("let sqa = " + " + ".join(GROUP_QA.format(i) + "^2" for i in range(8)))
-            noises.append("let sqb = " + " + ".join(GROUP_QB.format(i) + "^2" for i in range(8)))
+            units, qa, qb = core_devices(os.environ["SIGNOFF_NETLIST"])
+            noises.append("let su1 = " + GROUP_UNIT.format(units[0]) + "^2")
+            noises.append("let su8 = (" + " + ".join(GROUP_UNIT.format(u) + "^2" for u in units[1:]) + ") / 8")
+            noises.append("let sqa = " + " + ".join(GROUP_NPN.format(q) + "^2" for q in qa))
+            noises.append("let sqb = " + " + ".join(GROUP_NPN.format(q) + "^2" for q in qb))
             noises.append("let srest = onoise_spectrum^2 - su1 - 8 * su8 - sqa - sqb")
             noises.append("wrdata core_groups.txt su1 su8 sqa sqb srest")
         else:
@@ -285,7 +294,12 @@ def _sums(times, coefs, f_log, m_fft):
 
 
 def sampled_var(freq, psd, times, coefs, coefs_b=None, psd_b=None):
-    """var(sum_n a_n v(t_n)) for a stationary noise of one-sided PSD psd(freq) (V^2/Hz).
+    """var(sum_n a_n v(t_n)) for a stationary noise of one-sided PSD psd(freq) (V^2/Hz):
+
+        integral S(f) |sum_n a_n exp(j 2 pi f t_n)|^2 df
+
+    on a fine grid up to 20 fs, and above it with |.|^2 replaced by its mean sum(a_n^2). The chopped
+    OTA1 gets a_n = w_n chop_n, whose sum and first moment vanish, so its 1/f noise drops out.
 
     With coefs_b and psd_b: one source that reaches the sampled node with the density psd in one role
     (coefficients coefs) and psd_b in the other (coefs_b), e.g. a unit current source steered by DEM
@@ -343,7 +357,7 @@ def main():
     if not (0.02 < dvbe < 0.12 and 0.3 < vbe0 < 0.9):
         fail(f"core operating point out of range: dVBE = {dvbe}, VBE0 = {vbe0}")
 
-    # ---- the run's conversion: range from the model's DECIDE, X, dT/dX of the decoder
+    # ---- the run's conversion: range, X and dT/dX ----------------------------
     prm = modulator.LoopParams()
     conv = modulator.run(np.full(18, dvbe), np.full(18, vbe0), prm)
     k2 = conv.k2
@@ -362,10 +376,9 @@ def main():
     to_mk = dtdx * 1e3                  # mK per unit of X
     sw2 = float(np.sum(w ** 2))
 
-    # ---- kT/C of int1's switched capacitors: with bottom-plate sampling the charge on the top-plate node
-    # (Cs + Cfb + the k2 pair = 16 Cu, all switched every cycle whatever fb) is frozen with variance kT*Ctop
-    # at the end of p1 and again at the end of p2: 2 kT Ctop a side a cycle. Differential charge variance
-    # 4 kT Ctop against 2 Cs per volt of dVBE: v_n variance kT Ctop / Cs^2.
+    # ---- kT/C of int1's switched capacitors ----------------------------------
+    # Bottom-plate sampling freezes the top-plate charge (16 Cu, switched every cycle whatever fb) at
+    # the end of p1 and of p2, so v_n has the variance kT Ctop / Cs^2.
     def ktc_mk_of(c):
         v_var = kt * c / CS ** 2
         return math.sqrt(v_var * sw2) * to_x * to_mk
@@ -374,17 +387,11 @@ def main():
     ktc = math.hypot(ktc_cs, ktc_cfb)
     ktc_v_uv = math.sqrt(kt * CTOP / CS ** 2) * 1e6
 
-    # ---- core: P side Cs takes vbe1 at the end of p1 and vbe0 at the end of p2, the N side the reverse, so
-    # the differential charge is Cs (dv(t1) + dv(t2)): v_n = (dv(t1) + dv(t2)) / 2, both instants in the
-    # cycle's DEM state (pointer and swap change only between cycles). The .noise is taken in one state
-    # (pointer 0, swap 0) and split by device into groups that DEM and swap move differently:
-    #  - unit source k: into the 1-unit BJT (dVBE falls, density su1) when pointer = k, else into the 8-unit
-    #    BJT (dVBE rises, density su8 per unit, ~su1/64): coefficient -1 or +sqrt(su8/su1), zero mean over
-    #    the 9 pointer values, so DEM takes the units' 1/f noise away;
-    #  - QA (8 devices): 1-unit BJT (into vbe1, sign -) when swap = 0, 8-unit BJT (vbe0, +) when swap = 1,
-    #    densities sqa (1-unit role) and sqb (8-unit role); QB the reverse;
-    #  - the rest (sense and DEM gates, bias: its noise is common to all nine units and cancels in dVBE):
-    #    unmodulated.
+    # ---- core noise as the Cs bottom plates take it --------------------------
+    # v_n = (dv(t1) + dv(t2)) / 2 in the cycle's DEM state. The spectrum of one state is split by device,
+    # and each group gets its own sequence. A unit source has the coefficient -1 while the pointer puts
+    # it into the 1-unit BJT and +sqrt(su8/su1) otherwise, QA and QB swap roles with swp, and the rest
+    # (gates, and the bias, which cancels in dVBE) is unmodulated.
     t1 = n * T_CYC + T_P1_END
     t2 = n * T_CYC + T_P2_END
     tt12 = np.concatenate([t1, t2])
@@ -400,9 +407,7 @@ def main():
                + sampled_var(fg, g["sqa"], tt12, -ww * (swp2 == 1), ww * (swp2 == 0), g["sqb"]))
     var_rest = sampled_var(fg, g["srest"], tt12, ww)
     var_dv = var_units + var_bjt + var_rest
-    # the DAC level is vbe0: fb = 1 adds -Cfb (v0(t1) + v0(t2)) differentially, v_n -= (v0(t1) + v0(t2)) / (2 k),
-    # on the cycles whose bit is 1 (the model's bitstream at this X); taken unmodulated (bias noise moves vbe0
-    # in every state) and independent of the dVBE noise
+    # DAC level vbe0 on the cycles whose bit is 1, unmodulated and independent of the dVBE noise
     bits2 = np.concatenate([conv.bits, conv.bits]).astype(float)
     f, s = sp["core_v0"]
     var_v0 = sampled_var(f, s, tt12, ww * bits2 / k)
@@ -416,9 +421,8 @@ def main():
     f, s = sp["core_dv"]
     core_dv_rms_uv = math.sqrt(np.trapezoid(s, f)) * 1e6
 
-    # ---- OTA1: the charge left on the top-plate node when p2 opens is Ctop * (virtual-ground voltage):
-    # differential v_n = Ctop / (2 Cs) * v_vg(t2), sign chop_n (the chopper modulates OTA1's own noise,
-    # not the signal). The closed integrating loop band-limits v_vg (the .noise of the loop itself).
+    # ---- OTA1: Ctop v_vg left on the top plate when p2 opens -----------------
+    # v_vg is the .noise of the closed integrating loop, which band-limits it.
     rng = "k2" if k2 else "k1"
     f, s = sp[f"ota1_vg_{rng}"]
     g_ota1 = CTOP / (2 * CS)
@@ -428,10 +432,10 @@ def main():
     ota1_nochop = math.sqrt(var_o1_nc) * to_x * to_mk
     ota1_vg_rms_uv = math.sqrt(np.trapezoid(s, f)) * 1e6
 
-    # ---- int2: errors dy2_n (volts of y2 step), dX = sum dy2_n / (c g sum w), weight 1 every cycle.
-    #  (a) OTA2's virtual-ground noise when p1 opens: dy2 = (C2in / Cint2) v_vg2
-    #  (b) OTA1's output noise sampled by C2in when p2 opens: dy2 = c y1_noise, chopped with OTA1
-    #  (c) kT/C of C2in, both phases, both sides: var dy2 = 2 * 2 kT C2in / Cint2^2
+    # ---- int2: step errors dy2_n, weight 1 every cycle -----------------------
+    #  (a) OTA2's virtual ground when p1 opens, dy2 = c v_vg2
+    #  (b) OTA1's output sampled by C2in when p2 opens, chopped
+    #  (c) kT/C of C2in, both phases and sides, var dy2 = 4 kT C2in / Cint2^2
     c2 = C2IN / CINT2
     g1 = 2 * CFB[k2] * vbe0 / CINT1[k2]
     to_x2 = 1.0 / (c2 * g1 * sw)
@@ -444,7 +448,7 @@ def main():
     ota2 = math.sqrt(var_a + var_b + var_c) * to_x2 * to_mk
     ota2_own = math.sqrt(var_a) * to_x2 * to_mk
 
-    # ---- quantisation (deterministic): the behavioural loop over a fine sweep of X around the run's X
+    # ---- quantisation: the loop over a fine sweep of X -----------------------
     errs = []
     for sc in np.linspace(0.99, 1.01, 401):
         dv = np.full(18, dvbe * sc)
@@ -455,6 +459,7 @@ def main():
     quant = float(np.sqrt(np.mean(errs ** 2))) * to_mk
     quant_max = float(np.max(np.abs(errs))) * to_mk
 
+    # ---- totals --------------------------------------------------------------
     noise = math.sqrt(ktc ** 2 + core ** 2 + ota1 ** 2 + ota2 ** 2)
     total = math.hypot(noise, quant)
 

@@ -1,26 +1,12 @@
 # =============================================================================
 # tb.py  whole macro, one decision and one conversion
 # =============================================================================
-"""tb: the whole macro in ngspice with the controller co-simulated, one DECIDE and one CONVERT.
-
-Run by signoff (command bench, cells bias core ota1 ota2 cmp), once per corner and temperature:
-  1. compiles rtl/ for Icarus into the run folder (d_cosim, "ivlng");
-  2. simulates namib_analog (spice/namib_sense.sp) on transistors with the controller as a co-simulation,
-     from a zero state (uic) with pd high, through pd release, WAKE, DECIDE (4 cycles), CONVERT
-     (162 cycles) and the DONE edge; the dummy npn13G2 with all four terminals on one net are left out
-     of this bench's copy of the netlist (they carry no current; see drop_inert);
-  3. reads the data word D and krange from the controller's outputs at valid, and the bitstream fb as the
-     DAC saw it in each CONVERT cycle; checks that D is the weighted sum of that bitstream (review R5);
-  4. decodes with the untrimmed (nominal) constants: mu, temp_c, temp_err_c;
-  5. runs the model on the same 162 cycles, fed as the model bench feeds it (model/namib/blocks.py: bias +
-     core through the 18 DEM states, OTA gains and offset, capacitor arrays, one ngspice session at the
-     same corner and temperature), then namib.modulator.run with the same sequences and first-bit rule:
-     mu_model, mu_model_err.
-Prints name = number lines; exits non-zero on any failed simulation, measure or check it uses.
-"""
+import argparse
 import os
+import re
 import sys
 import time
+from dataclasses import replace
 
 import numpy as np
 
@@ -35,11 +21,42 @@ from cosim import TCLK, T_PD, BenchError, env  # noqa: E402
 
 T_STOP = 4.26e-3
 
+# ---- inserted errors (--inserted-errors) -------------------------------------
+# OTA1 and comparator offsets, unit 0 1 % wide, one QB device 16 % large (QB 2 % larger than QA in
+# all). The model gets the same netlist and the comparator offset referred to the sum. OTA1's offset
+# sits at one gate of its input pair, inside the chopper, where a pair mismatch would be.
+OS_OTA1 = 3e-3
+OS_CMP = 10e-3
+UNIT_W = 1.01e-6
+QB_NX = 1.16
+C_SUM_CU = 3.0          # Ca1 + Ca2 on each summing node, in Cu: refers the comparator offset to the sum
+
 
 def fail(msg):
     print(f"tb: {msg}", file=sys.stderr)
     print("tb_failed = 1")
     sys.exit(1)
+
+
+def insert_errors(net, run_dir):
+    """A copy of the cells' netlist with the inserted errors; each edit must find its device."""
+    text = open(net).read()
+    edits = [
+        (r"^(xm1\s+d1\s+)gp(\s+tail\s+tail\s+sg13_lv_pmos\b.*)$", rf"\1gp_os\2\nvins_os1 gp_os gp dc {OS_OTA1}"),
+        (r"^(\.subckt cmp \S+ \S+ )inp\b(.*)$", rf"\1inp_pin\2\nvins_cmp inp inp_pin dc {OS_CMP}"),
+        (r"^(x\S+\s+(?:u0\s+vbp\s+vdd|vdd\s+vbp\s+u0)\s+vdd\s+sg13_lv_pmos\b.*?\s)w=1u\b", rf"\1w={UNIT_W:.4g}"),
+        (r"^(x\S+\s+qb\s+qb\s+vss\s+vss\s+npn13G2\s+)Nx=1\b", rf"\1Nx={QB_NX}"),
+    ]
+    # device names differ between the schematic and the extraction: the patterns go by nets, and
+    # each acts on its first match only
+    for pattern, repl in edits:
+        text, n = re.subn(pattern, repl, text, count=1, flags=re.M | re.I)
+        if n != 1:
+            fail(f"inserted error '{pattern}' applied {n} times to the cells' netlist")
+    path = os.path.join(run_dir, "cells_inserted.spice")
+    with open(path, "w") as f:
+        f.write(text)
+    return path
 
 
 def control(vddd):
@@ -63,9 +80,14 @@ wrdata tb_waves.txt {waves}"""
 
 
 def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--inserted-errors", action="store_true")
+    inserted = ap.parse_args().inserted_errors
     try:
         d = env("SIGNOFF_DIR")
         hdr, net = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+        if inserted:
+            net = insert_errors(net, d)
         temp = float(env("SIGNOFF_TEMP"))
         vddd = float(os.environ.get("SIGNOFF_VDDD", env("SIGNOFF_VDD")))
         t0 = time.time()
@@ -87,6 +109,7 @@ def main():
             return 0
         fail(f"a controller output sat at {v:.3f} V, not a logic level")
 
+    # data word and range at valid
     dword = sum(logic(vals[f"bit_d{i}"]) << i for i in range(14))
     k2 = bool(logic(vals["bit_k"]))
     # the bitstream as the DAC saw it: fb in the middle of each CONVERT cycle
@@ -106,6 +129,8 @@ def main():
     bits = np.array(bits)
     d_bits = int(np.dot(seq.WEIGHTS, bits))
     conv = (t > t_conv) & (t < vals["t_valid_s"])
+
+    # decoded with the nominal constants
     c = decoder.load_constants()
     x = dword / seq.SUM_W
     mu = decoder.x_to_mu(x, k2, c.alpha0, c.alpha0)
@@ -117,14 +142,18 @@ def main():
         res = blocks.simulate(d, hdr, net, ROOT, float(env("SIGNOFF_VDD")), temp, env=os.environ.copy())
     except blocks.BlockSimError as e:
         fail(f"block simulation for the model failed: {e}")
-    conv_m = modulator.run(res.run.dvbe, res.run.vbe0, blocks.loop_params(res.run))
+    prm = blocks.loop_params(res.run)
+    if inserted:
+        prm = replace(prm, v_cmp=prm.v_cmp + C_SUM_CU * OS_CMP)
+    conv_m = modulator.run(res.run.dvbe, res.run.vbe0, prm)
     mu_m = decoder.x_to_mu(conv_m.x, conv_m.k2, c.alpha0, c.alpha0)
     t_model = time.time() - t1
 
+    # figures, then the check that D is the weighted sum of the DAC's bitstream
     print(f"tb_inert_dropped = {n_inert}")
     print(f"d_word = {dword}")
     print(f"d_bitstream = {d_bits}")
-    print(f"r5_bits_match = {1 if d_bits == dword else 0}")
+    print(f"bits_match = {1 if d_bits == dword else 0}")
     print(f"krange = {int(k2)}")
     print(f"x = {x:.6f}")
     print(f"mu = {mu:.6f}")
@@ -142,7 +171,7 @@ def main():
     print(f"tb_sim_s = {t_sim:.1f}")
     print(f"tb_model_s = {t_model:.1f}")
     if d_bits != dword:
-        fail(f"review R5: D = {dword} but the DAC's bitstream weighs {d_bits}")
+        fail(f"D = {dword} but the DAC's bitstream weighs {d_bits}")
 
 
 if __name__ == "__main__":

@@ -1,66 +1,248 @@
-namib-sense: second review of the plan
-======================================
+namib-sense: design review table
+================================
 
-Five cases were found by reading the plan and the specification (nothing was simulated by the
-review). Each is entered here in the project's words, with what was done and the test that shows
-it. The first review's findings R1-R12 and their tests are in ``doc/review-plan.md``.
+This is the review table of namib-sense. It holds every case found by the reviews of the plan
+(R1-R12 and the project's own second review, S1-S5) and by the review of the first cut
+(R13-R27), each with its failing case, its severity, the fix or the reason for none, the test or
+run that covers it and its status. Severity follows the first-cut review's scale: A breaks a
+locked row or its meaning, B hides a fault that a corner, a crossing or the layout will show, and
+C is documentation. Figures without a named run come from the CI run that the README's results
+table names. The block notes under ``doc/notes/`` and the numbered failures in
+``doc/design-notes.md`` give the history of each fix.
 
-1. The alpha-trim leaves a PTAT VBE0 error at hot temperatures
---------------------------------------------------------------
+1. Review of the plan
+---------------------
 
-The emitter-area spread of the core adds a PTAT term to VBE0, i.e. a constant ``c`` to
-VBE0/dVBE. Trimming alpha in both the numerator and the denominator of mu only rescales the ratio,
-so the error grows from 30 C (where it is trimmed out) towards 125 C. The case held for the plan.
+The first review of the plan found R1-R12, and the project's own second review of the plan S1-S5.
 
-Fixed. The decoder trims alpha in the denominator only, ``mu = alpha0 X / (alpha X + k)``, with
-alpha0 fixed at its nominal value (``model/namib/decoder.py``, ``model/namib/trim.py``). Then
-``1/mu = alpha/alpha0 + (VBE0/dVBE)/alpha0``, and a constant ``c`` added to VBE0/dVBE is cancelled
-exactly by ``alpha = alpha0 - c``. Test: ``tests/test_decoder.py::test_trim_cancels_a_ptat_vbe0_error``
-(an error of 0.13, the review's figure, decodes right at -40, 30 and 125 C). The corner errors that
-remain after the trim (mismatch, the k2/k1 capacitor ratio) are itemised by the ``model`` bench.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 4 26 25 25 15
 
-2. No bench holds an amplifier offset, so broken chopping would pass
---------------------------------------------------------------------
+   * - Case
+     - Sev.
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - A
+     - swp drove only the sense gates, so ΔVBE = −54 mV in half the states and a balanced swap gave X ≈ 0
+     - dem = onehot(p) XOR swp; the sense gates follow swp, so vbe0 is always the 8-unit BJT
+     - RTL bench (exactly one unit feeds the BJT not sensed as vbe0, every cycle); the model bench
+       refuses any of the 18 states with ΔVBE outside 20-120 mV; ``core_dvbe`` on the drawn core
+       in both swap states
+     - closed
+   * - R2
+     - A
+     - pd reached the logic only through clocked flops; pd mid-conversion froze CONVERT; pda never
+       rose with the clock stopped
+     - pd resets every flop asynchronously; release synchronised; pda = pd OR synchronised pd
+     - RTL bench cases (pd mid-CONVERT, clock stopped, release from OFF); ``wake`` from a zero state
+     - closed in RTL; ``wake`` runs the controller co-simulated, not on transistors (pending:
+       ``wake_logic_transistors``)
+   * - R3
+     - A
+     - power-down current of logic and analog, about 7-9 µA of flop leakage at ff 125 °C
+     - logic on a switched rail behind a long-L header; analog branches cut at their top
+     - ``ipd`` (``powerdown_current``) at every corner, 125 °C
+     - met
+   * - R4
+     - A
+     - "first conversion starts" undefined; the CMFB loops had one update from zero
+     - conversion = DECIDE + CONVERT, start at busy; WAKE runs the CMFB phases at the slot rate
+     - ``wake`` prints t_wake_us and the settle figures at busy, each held by a project row
+     - see R15, R16
+   * - R5
+     - A
+     - the comparator's q drove the DAC while the accumulator read bs through its own flops
+     - one registered bit drives fb and enters D; the comparator's latch is reset by rst_int
+     - RTL bench (fb equals the accumulated bit); ``tb`` checks D against the DAC's bitstream
+       (bits_match)
+     - closed
+   * - R6
+     - B
+     - npn13G2 self-heating stalls at zero current; a failed measure keeps its old value
+     - selft = 0 on the core BJTs; benches exit non-zero on a failed measure they use
+     - every bench; the drawn core's extraction carries selft = 0 again (design note 16)
+     - closed
+   * - R7
+     - A
+     - int1 clips in k2 at ss 100-125 °C
+     - ksel scales Cfb and Cint1 together
+     - ``model`` swing sweep over X = 0.25-0.85 in both ranges; ``tb`` prints y1, y2
+     - closed
+   * - R8
+     - B
+     - a one-shot range decision spreads with BJT area and offset
+     - DECIDE over 4 cycles, swap and chop in ABBA, forced feedback 1, 0, 1, 1
+     - ``model`` stability and swing sweep; the 40 samples of ``inaccuracy_trimmed``
+     - closed
+   * - R9
+     - B
+     - the model bench could pass without OTA gain or the capacitor ratio
+     - the model bench simulates OTA1, OTA2 and the capacitor arrays at both temperatures
+     - the bench's cell list; tests/test_blocks.py (the loop takes the measured gains and caps)
+     - closed; the gain term is below one LSB (doc/notes/model.md)
+   * - R10
+     - A
+     - 2 + 2 BJTs and a single-unit Cfb left too much VBE0 and ratio spread
+     - QA, QB 8 + 8 in a 4 × 4 common centroid; Cs 12 Cu, Cfb 2 inside 4 Cu
+     - ``inaccuracy_trimmed`` with its terms itemised; the drawn array (doc/notes/layout.md)
+     - closed
+   * - R11
+     - B
+     - CI time estimated at 100-180 minutes
+     - per-bench time printed; DECIDE 4 cycles; one ngspice session a model run
+     - ``.ci/run`` prints each bench's time and the CPU sum against 180 minutes
+     - open (pending: ``ci_bench_time``)
+   * - R12
+     - C
+     - settle target and quantisation in the resolution budget
+     - settle to 5 µV; quantisation itemised
+     - ``ota1_settle``; ``resolution`` prints quant_mk
+     - closed
+   * - S1
+     - A
+     - the α-trim in numerator and denominator leaves a PTAT VBE0 error at 125 °C
+     - trim α in the denominator only: μ = α0·X/(α·X + k)
+     - tests/test_decoder.py::test_trim_cancels_a_ptat_vbe0_error
+     - closed
+   * - S2
+     - B
+     - no bench holds an amplifier offset, so broken chopping would pass
+     - the model carries OTA1's offset per sample; a transistor run with inserted offsets
+     - ``tb_err`` (rows ``tb_inserted_errors``, ``tb_inserted_agreement``); RTL bench checks the
+       chop, swap and DEM sequences
+     - see R23
+   * - S3
+     - B
+     - powering up with pd low never resets the controller
+     - pin rule (pd high while the supplies come up); unused state codes go to OFF
+     - RTL bench forces an unused code
+     - closed; no power-on reset circuit
+   * - S4
+     - A
+     - doubling int2's input in k2 doubles its gain and swing
+     - ksel doubles only Cfb and Cint1
+     - ``model`` prints y1_swing_max_v and y2_swing_max_v in both ranges
+     - closed
+   * - S5
+     - C
+     - the result handshake was undefined
+     - data and krange load at the edge where busy falls and hold one conversion
+     - RTL bench (data change only at that edge); README pins
+     - closed
 
-``tb`` runs the real controller without mismatch, so OTA1's offset is near zero; ``model`` has
-mismatch but no controller. A stuck chop or DEM sequence would pass every row. The case held.
+2. Review of the first cut
+--------------------------
 
-Partly handled, still open. The model carries OTA1's offset, measured per mismatch sample and
-chopped with the controller's sequence (``model/namib/modulator.py``, fed by
-``model/namib/blocks.py``); the RTL bench checks the chop, swap and DEM sequences cycle by cycle.
-The transistor run with fixed inserted errors (OTA1 and comparator offsets, one PMOS unit off,
-QA/QB unequal) is not built yet: it stands in ``signoff/pending`` under ``tb_inserted_errors``.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 4 26 25 25 15
 
-3. Powering up with pd low never resets the controller
-------------------------------------------------------
-
-The only reset is pd; with pd low during power-up the synchroniser may come up released and the
-state, counters and accumulator at random. The case held.
-
-Fixed by a pin rule and by the state machine: pd must be high while the supplies come up (README,
-pins; ``spice/namib_sense.sp``), and every unused state code goes to OFF, which goes to WAKE, so a
-bad code cannot stick. Test: the RTL bench forces an unused code and sees OFF, then WAKE, then a
-right conversion. A power-on reset circuit is not built.
-
-4. Doubling int2's input capacitor in range k2 changes the loop
----------------------------------------------------------------
-
-In k2 the plan doubled Cfb, Cint1 and int2's input and feedforward capacitors; int1's step per unit
-of ``X - fb`` is already the same as in k1 once Cfb and Cint1 double, so doubling int2's input
-doubles its gain and its swing. The case held for the plan.
-
-Fixed: ksel doubles only Cfb and Cint1 (``spice/modulator.sp``); int2 and the summing capacitors are
-the same in both ranges. The model bench prints the largest integrator swings over X = 0.25-0.85 in
-both ranges (y1_swing_max_v, y2_swing_max_v).
-
-5. The result handshake was undefined
--------------------------------------
-
-Conversions repeat without a request, and the plan did not say when data, krange and valid change.
-The case held.
-
-Fixed: data and krange are loaded together at the clock edge that enters DONE, where busy falls,
-and hold until the next such edge one conversion (167 cycles, 4.175 ms) later; valid is a level that
-rises at that edge after the first conversion and falls only in power-down. A reader on another
-clock synchronises the falling edge of busy and reads within the next 4.1 ms (README, pins). Test:
-the RTL bench checks that data and krange change only at that edge.
+   * - Case
+     - Sev.
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - R13
+     - A
+     - the bias start-up never released at ss −40 °C and 1.32 V
+     - the start-up's pull-up Mu is one 0.15/200 µm device (about 0.28 I_u at 1.32 V and −40 °C) and the start-up pulls vbpc as well as vbp
+     - ``startup`` (``bias_startup``, locked) and a project row holding the start-up node low;
+       the crossings run once (doc/notes/biascore.md)
+     - met: 8.1-11.2 µs and the node at 6.3 mV or less at tt, ss and ff and at the four crossings (startup, 2026-12-21)
+   * - R14
+     - A
+     - every OTA bench ran on an ideal 150 nA bias; OTA1's gain was 73.6 dB on the real one
+     - block benches take bias and vcm from spice/bias.sp; OTA1's PMOS cascodes widened to 4u/0.5u
+       (87.6 dB at ss −40 °C); the settle budget recomputed in doc/notes/ota1.md
+     - ``ota1_pm``, ``ota2_pm`` (``ota2_phase_margin``, locked), ``ota1_settle`` at every corner
+     - phase margins met (OTA1 110.2/119.4/108.7°, OTA2 126/124/142° at tt/ss/ff); OTA1's CMFB sinks moved off the floating node, which leaked 273 pA at ff 125 °C (design note 25); ota1_settle misses its 5 µV budget at ss −40 °C (215 µV in k1, 2567 µV in k2): open
+   * - R15
+     - A
+     - vcm still rose by 0.1 V when busy rose at ss −40 °C
+     - vcm comes from an I_u/2 replica copied by an NMOS follower; while converting, cf1 runs in the first half of slot 0, where vcm is quiet
+     - ``wake`` prints vcm_err_mv at busy, held by a project row
+     - met: vcm within 0.39 mV of settled at busy at every corner (wake, 2026-12-21)
+   * - R16
+     - A
+     - the wakeup row read "met" while the front end was unsettled at busy
+     - WAKE of 24 slots with the bottom-plate phases running; the wake bench adds a conversion to t_wake_us whenever a settle figure is outside its row at busy
+     - ``wake``: t_wake_us and the settle rows together at every corner
+     - met: busy at 39.5 µs with every settle figure inside its row at tt 125, ss −40, ff −40 and ff 125 °C (wake, 2026-12-21; cm1 2.47 mV at ff 125 °C after design note 25, 34.5 mV before)
+   * - R17
+     - B
+     - the block benches missed their neighbours (a fixed 1 pF on the core, ideal switches into
+       OTA1, 2 Cu into OTA2)
+     - the core bench samples the real core through the real gates at slot timing; ota1_settle
+       drives from the core; the OTA2 benches have 1 Cu
+     - ``core``, ``ota1_settle``, ``ota2_settle`` at every corner
+     - built; the sampled ΔVBE error is 0, 17.0 and 5.3 µV at tt, ss and ff against the plan's 5 µV (core, schematic; 22.3 µV at ss on the drawn core): open, design note 19
+   * - R18
+     - B
+     - supply sensitivity unseen (VBE0 +2.85 mV from 1.08 to 1.32 V at ss −40 °C)
+     - NMOS cascode over M2 and PMOS cascode under the mirror into the vbn diode; I_u moves 0.27-0.89 % and a unit's VBE 0.28-0.46 mV over 1.08-1.32 V (bias bench, every corner)
+     - ``supply`` (the model fed by block simulations at 1.08, 1.20 and 1.32 V, trimmed at 1.2 V)
+     - met: −0.10 °C/V at tt 27 °C, −0.14 at ss −40 °C, −0.74 at ff 125 °C against ±1 °C/V (supply, 2026-12-21; from the model, not a transistor conversion)
+   * - R19
+     - A
+     - no planted fault was a slip in the IP
+     - two circuit slips, one layout slip, each a patch aimed at a short bench; the old entries went
+     - ``signoff run``: faults ``r1_wrong_resistor`` (bias R1 in rppd, aimed at ``model_nominal``), ``startup_switch_pdb`` (start-up supply switch on pdb, aimed at ``bias_startup``) and, in ``signoff/core.toml``, ``array_slip`` (one array position wired to the other group, caught by LVS)
+     - done: the old entries (a cut-short transient, a model that drops the OTA gain, and their own test) are gone; each new fault was seen to fail its row in a run of 2026-12-21 on a patched copy, and ``signoff run``'s check of all three is in the README's results
+   * - R20
+     - B
+     - the known-μ decoder test was circular
+     - test against values the decoder did not make
+     - pytest with the mutation ``u = mu``
+     - open: part of the model's completion, not built yet
+   * - R21
+     - B
+     - ``make model TEMP=-40:125:5`` ran one temperature
+     - read start:stop:step, refuse a one-point range, run its own simulations
+     - ``make model TEMP=-40:125:5`` prints 34 points
+     - open: part of the model's completion, not built yet
+   * - R22
+     - B
+     - sampling-gate leakage not in the model; no check that model and transistors took the same
+       range
+     - off sampling gates in the model's block simulation; tb forces the model's range
+     - ``model_agreement`` at ff 125 °C; tb fails on a range mismatch
+     - open: part of the model's completion, not built yet
+   * - R23
+     - B
+     - comparator offset neither simulated nor modelled; no transistor run with inserted offsets
+     - ``tb --inserted-errors``: 3 mV OTA1 and 10 mV comparator offsets, PMOS unit 0 1 % wide, one
+       QB device 16 % large; the model gets the same netlist and the comparator offset referred to
+       the summing node
+     - ``tb_inserted_errors`` and ``tb_inserted_agreement`` at tt 27 °C
+     - met: −0.005 °C, and the model within 0.000034 in μ (tb_err at tt 27 °C, 2026-12-21). The first run put OTA1's offset outside its chopper and read 6.27 °C high (design note 27)
+   * - R24
+     - B
+     - stability of OTA1's gain-boost loops and both CMFB loops shown by no bench
+     - step responses at every corner
+     - ``ota_steps``: project rows on overshoot and settling
+     - open: the six rows are met at ff 125 °C (boost 3.5 % and 0.30 µs after the boost outputs got 200 fF, CMFB 0 % and 138 µs); at tt 27 °C and ss −40 °C the bench stops with OTA1's CM still falling from its start, so they are unmeasured there (pending; design notes 25, 26, 31)
+   * - R26
+     - B
+     - the controller's switched rail dipped 140-200 mV at each clock edge; unchecked at ss −40 °C
+     - the rail's reservoir is 8 pF (two cu16) in place of 2 pF, sized from the 1-1.6 pC that each clock edge draws
+     - ``rail`` (the controller alone on transistors through one CONVERT cycle) at ss −40 °C,
+       held by a project row
+     - met: 1.0036 V at ss −40 °C and 1.08 V, a 76 mV dip, outputs equal to the RTL at every clock period (rail, 2026-12-21); 0.947 V with 2 pF
+   * - R27
+     - B
+     - the RTL bench never checked the range decision
+     - check krange against the last DECIDE bit and the forced pattern
+     - the mutation ``ksel_n = ~bs`` fails the RTL bench
+     - open: part of the controller's command bench, not built yet
+   * - R25
+     - C
+     - house style: no banners, summary headers, review numbers in circuit files, two document
+       folders
+     - one ruled banner a file, short labels, history in doc/; one folder doc/
+     - read at the next review
+     - done for the files listed in the README

@@ -1,19 +1,14 @@
 # =============================================================================
 # gen_results.py  README results table from a signoff run
 # =============================================================================
-"""Writes the README's results table from the last `signoff run signoff/namib.toml`.
-
-usage (from the project root, after the run):  python3 doc/gen_results.py [build/signoff/namib]
-Reads the run's spec/table.md (every row: limit, worst value, where, status) and report.json (verdict),
-and replaces the text between <!-- results:begin --> and <!-- results:end --> in README.md. The block
-says that it was generated, by this script, from which run (date, commit, verdict).
-"""
+"""Run from the project root after `signoff run signoff/namib.toml`."""
 import datetime
 import json
 import os
 import re
 import subprocess
 import sys
+
 
 def locked_rows():
     """Names of the locked rows, in the order of the locked limits file."""
@@ -31,6 +26,7 @@ def spec_rows(path):
 
 
 def main(out):
+    # run's rows in the order of the locked limits
     rep = json.load(open(os.path.join(out, "report.json")))
     table = spec_rows(os.path.join(out, "spec", "table.md"))
     cfg_about = {}
@@ -52,6 +48,8 @@ def main(out):
             continue
         limit, worst, unit, where, _least, _greatest, status = r
         lines.append(f"| {name} | {figure} | {limit} | {worst} | {unit} | {where} | {status} |")
+
+    # bench times and checks
     sys.path.insert(0, os.path.join(os.getcwd(), "benches", "lib"))
     from bench_times import bench_rows
     lines += ["", "Bench run times in that run (8 cores; a run's time from its first file to its last):", "",
@@ -61,6 +59,8 @@ def main(out):
     checks = rep.get("checks", {})
     lines += ["", "Checks: " + ", ".join(f"{k} {v.get('status')} ({v.get('seconds', 0):.0f} s)"
                                          for k, v in checks.items() if v.get("status") != "n/a") + "."]
+
+    # between the results markers of README.md
     readme = open("README.md").read()
     new = re.sub(r"<!-- results:begin -->.*<!-- results:end -->",
                  "<!-- results:begin -->\n" + "\n".join(lines) + "\n<!-- results:end -->", readme, flags=re.S)

@@ -1,7 +1,8 @@
-# Synthesis of namib_ctrl to sg13g2_stdcell (typical Liberty), in two parts that sit on two rails:
-#   namib_core  (state machine, sequences, accumulator) on the switched logic rail;
-#   namib_aon   (synchroniser, clock gate, isolation) on the always-on rail.
-# Run from the project root: yosys -c flow/synth.tcl  (writes build/ctrl/)
+# =============================================================================
+# synth.tcl  namib_ctrl to sg13g2_stdcell, one netlist a rail
+# =============================================================================
+# Two passes, one a rail, because read_slang elaborates the design flat and would merge the core
+# with the always-on part.
 set lib $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 file mkdir build/ctrl
 
@@ -13,7 +14,7 @@ proc map_cells {lib} {
     yosys opt_clean
 }
 
-# --- the core ---
+# ---- core, switched logic rail -----------------------------------------------
 yosys read_liberty -lib $lib
 yosys read_slang rtl/namib_core.sv --top namib_core
 yosys synth -top namib_core
@@ -22,7 +23,7 @@ yosys tee -o build/ctrl/stat_core.txt stat -liberty $lib
 yosys write_json build/ctrl/namib_core.json
 yosys design -reset
 
-# --- the always-on part ---
+# ---- always-on part ----------------------------------------------------------
 yosys read_liberty -lib $lib
 yosys read_slang -DSG13G2_CELLS rtl/namib_aon.sv rtl/namib_icg.sv --top namib_aon
 yosys synth -top namib_aon

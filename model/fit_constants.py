@@ -1,11 +1,11 @@
-"""Fits the decoder constants of namib-sense once, on the nominal typical model, and writes them.
-
-Runs the `core` bench (bias + core, all 18 DEM states, no mismatch) at the tt corner over -40..125 C with
-`signoff sim`, takes the mean dVBE and VBE0 at each temperature, and fits
-    mu = alpha0 dVBE / (alpha0 dVBE + VBE0)        (alpha0: the value that makes mu most linear in T)
+# =============================================================================
+# fit_constants.py  decoder constants from the typical core
+# =============================================================================
+"""
+    mu = alpha0 dVBE / (alpha0 dVBE + VBE0)      alpha0 makes mu most linear in T
     T  = A mu + B + c0 u^2 + c1 u^3,  u = mu - mu_ref
-Writes model/namib/constants.json (generated: it names this script, the bench, the corner and the date).
-Run from the project root:  python3 model/fit_constants.py
+
+Run from the project root.
 """
 import datetime
 import json
@@ -41,6 +41,7 @@ def main():
     vbe0 = np.array([p[1] for p in pts])
     t = np.array(TEMPS, float)
 
+    # alpha0, then the line and its cubic correction
     def nonlin(alpha):
         mu = alpha * dvbe / (alpha * dvbe + vbe0)
         return float(np.std(np.polyval(np.polyfit(mu, t, 1), mu) - t))
@@ -53,6 +54,7 @@ def main():
     resid = t - (a * mu + b)
     coef = np.linalg.lstsq(np.vstack([u ** 2, u ** 3]).T, resid, rcond=None)[0]
     fit = a * mu + b + coef[0] * u ** 2 + coef[1] * u ** 3
+
     out = {
         "generated_by": "model/fit_constants.py",
         "source": "bench core (bias + core, 18 DEM states, no mismatch), corner tt, signoff sim",

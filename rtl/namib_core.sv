@@ -6,7 +6,7 @@
 module namib_core #(
     parameter int N_CONV     = 162,
     parameter int N_DEC      = 4,
-    parameter int WAKE_SLOTS = 16
+    parameter int WAKE_SLOTS = 24
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -114,13 +114,15 @@ module namib_core #(
             {q_p1, q_p1d, q_p2, q_p2d, q_cf1, q_cf2, q_cmp, q_swp, q_chop, q_dec, q_rst, q_busy} <= '0;
             q_oh <= '0;
         end else begin
-            q_p1   <= (run_n || st_n == WAKE) && (sl_n >= 4'd1) && (sl_n <= 4'd6);
+            // in WAKE only the bottom plates move (p1d, p2d), so the sampling caps reach their
+            // running state without moving charge into vcm or the integrators
+            q_p1   <= run_n && (sl_n >= 4'd1) && (sl_n <= 4'd6);
             q_p1d  <= (run_n || st_n == WAKE) && (sl_n >= 4'd1) && (sl_n <= 4'd7);
-            q_p2   <= (run_n || st_n == WAKE) && (sl_n >= 4'd9) && (sl_n <= 4'd14);
+            q_p2   <= run_n && (sl_n >= 4'd9) && (sl_n <= 4'd14);
             q_p2d  <= (run_n || st_n == WAKE) && (sl_n >= 4'd9);
-            // CMFB phases: as p1/p2 while running; in WAKE cf1 in even slots, cf2 in odd ones, each cut
-            // to the slot's first half by the falling-edge flops below, so they never overlap
-            q_cf1  <= (st_n == WAKE) ? !sl_n[0] : (run_n && (sl_n >= 4'd1) && (sl_n <= 4'd6));
+            // cf1 samples vcm in slot 0, where it is quiet: p1 kicks vcm by tens of mV, and a refresh
+            // taken during p1 moved both outputs' common mode once the first conversion started
+            q_cf1  <= (st_n == WAKE) ? !sl_n[0] : (run_n && (sl_n == 4'd0));
             q_cf2  <= (st_n == WAKE) ?  sl_n[0] : (run_n && (sl_n >= 4'd9) && (sl_n <= 4'd14));
             q_cmp  <= ((st_n == DECIDE) || (st_n == CONVERT)) && (sl_n == 4'd15);
             q_swp  <= ((st_n == DECIDE) || (st_n == CONVERT)) && (ci[0] ^ ci[1]);
@@ -133,14 +135,13 @@ module namib_core #(
         end
     end
 
-    // WAKE runs the CMFB phases at the slot rate (review R4): each phase is ended half a slot after it
-    // starts by a copy taken on the falling edge; outside WAKE the copies stay low
+    // cf1 always, and cf2 in WAKE, end half a slot after they start (a copy taken on the falling edge)
     logic q_cut1, q_cut2;
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             q_cut1 <= 1'b0; q_cut2 <= 1'b0;
         end else begin
-            q_cut1 <= q_cf1 && (st == WAKE);
+            q_cut1 <= q_cf1;
             q_cut2 <= q_cf2 && (st == WAKE);
         end
     end

@@ -3,7 +3,8 @@
 // Timing: clk = 640 kHz, one modulator cycle = 16 slots (fs = 40 kHz).
 //   p1  slots 1-6    p1d slots 1-7     (int1 samples, int2 integrates)
 //   p2  slots 9-14   p2d slots 9-15    (int1 integrates, int2 and the CIFF sum sample)
-//   cf1/cf2 (the OTAs' CMFB phases) as p1/p2; in WAKE cf1 in the first half of even slots, cf2 of odd ones
+//   cf1 (the OTAs' CMFB refresh) in the first half of slot 0, when vcm is quiet; cf2 as p2
+//   WAKE (24 slots): integrators in reset, p1d/p2d only, cf1 in the first half of even slots, cf2 of odd ones
 //   cmpclk slot 15 (comparator evaluates the sum); bs is registered once, at the edge
 //   that ends slot 15, and that one bit both drives the DAC (fb) and enters D (review R5).
 // States: OFF -> WAKE -> DECIDE (4 cycles) -> CONVERT (162 cycles) -> DONE (1 cycle) -> DECIDE ...
@@ -26,7 +27,7 @@
 module namib_ctrl #(
     parameter int N_CONV     = 162,
     parameter int N_DEC      = 4,
-    parameter int WAKE_SLOTS = 16
+    parameter int WAKE_SLOTS = 24
 ) (
     input  logic        clk,
     input  logic        pd,

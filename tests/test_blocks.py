@@ -1,5 +1,6 @@
-"""Unit tests of the model's link to the block simulations (review R9): the loop takes the measured OTA gains,
-the OTA1 offset and the capacitor arrays, and the model's result moves when a gain is dropped."""
+# =============================================================================
+# test_blocks.py  model's use of the block simulation results
+# =============================================================================
 import numpy as np
 
 from namib import blocks, modulator

@@ -1,4 +1,6 @@
-"""The specification's short tests of the decoder and the trim, and unit tests of the model."""
+# =============================================================================
+# test_decoder.py  decoder, trim, sequences and behavioural loop
+# =============================================================================
 import numpy as np
 import pytest
 
@@ -77,8 +79,8 @@ def test_weights_and_sequences():
 
 
 def test_trim_cancels_a_ptat_vbe0_error():
-    """Second review, case 1: a PTAT error of VBE0 (a constant added to VBE0/dVBE) is cancelled by the
-    denominator-only trim at 30 C at every temperature."""
+    """A PTAT error of VBE0 (a constant added to VBE0/dVBE) is cancelled by the denominator-only trim at
+    30 C at every temperature."""
     c = decoder.load_constants()
     for t_true in (-40.0, 30.0, 125.0):
         mu = trim.mu_for_t(t_true, c)
@@ -116,6 +118,6 @@ def test_finite_gain_moves_x_and_offset_is_chopped():
     dv = 0.61 * vbe0 / 6
     ideal = modulator.run([dv] * 18, [vbe0] * 18, force_k2=False)
     leaky = modulator.run([dv] * 18, [vbe0] * 18, modulator.LoopParams(a1_gain=100.0), force_k2=False)
-    assert leaky.d != ideal.d                       # the model carries OTA gain (review R9)
+    assert leaky.d != ideal.d                       # the model carries OTA gain
     off = modulator.run([dv] * 18, [vbe0] * 18, modulator.LoopParams(v_os1=5e-3), force_k2=False)
     assert abs(off.x - ideal.x) < 5 / seq.SUM_W      # a 5 mV chopped offset moves X by a few LSB at most

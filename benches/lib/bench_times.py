@@ -1,12 +1,6 @@
 # =============================================================================
 # bench_times.py  bench run times from a signoff run
 # =============================================================================
-"""Prints each bench's run times after `signoff run` (review R11), from the run folders it left.
-
-usage: python3 benches/lib/bench_times.py build/signoff/namib
-A run's time is from its first file written to its last (the folder's deck, logs and outputs), so it
-counts the simulation, not the wait for a free core. Also prints each check's time from report.json.
-"""
 import json
 import os
 import sys
@@ -26,6 +20,7 @@ def bench_rows(out):
         for run in os.listdir(bdir):
             rdir = os.path.join(bdir, run)
             if os.path.isdir(rdir):
+                # first file written to last, so the wait for a free core is not counted
                 mt = [os.path.getmtime(os.path.join(rdir, f)) for f in os.listdir(rdir)]
                 if mt:
                     times.append(max(mt) - min(mt))

@@ -1,18 +1,6 @@
 # =============================================================================
 # cosim.py  analog macro with the controller co-simulated
 # =============================================================================
-"""Shared part of the command benches that run the analog macro with the controller co-simulated.
-
-compile_ctrl(run_dir)       Icarus build of rtl/ into the run folder (d_cosim "ivlng" loads it from there)
-drop_inert(netlist, run_dir) a copy of the cells' netlist without the dummy npn13G2 whose four terminals
-                            are one net (no current flows in them; each costs time, see doc/design-notes.md)
-macro_deck(...)             the deck: corner header, cells, parents, ctrl_cosim, namib_analog, supplies,
-                            clock and pd, then the bench's own .control lines
-run_deck(run_dir, name, deck) runs ngspice, writes NAME.log, returns (log, {name: value}) of the
-                            'name = number' lines; raises BenchError on any ngspice error or failed measure
-run_macro(name, title, control, need)  all of the above for one bench run under signoff, with its control
-                            lines made by control(vddd); returns {name: value}
-"""
 import os
 import re
 import subprocess
@@ -24,6 +12,8 @@ RTL = ["rtl/namib_ctrl_cosim.sv", "rtl/namib_ctrl.sv", "rtl/namib_aon.sv", "rtl/
 TCLK = 1.5625e-6          # 640 kHz slot clock
 T_PD = 5e-6               # pd falls here
 
+# Dummy npn13G2 with all four terminals on one net carry no current but cost simulation time, so the
+# co-simulated benches leave them out of their copy of the netlist.
 INERT = re.compile(r"^x\S+\s+(\S+)\s+\1\s+\1\s+\1\s+npn13G2\b.*$", re.I | re.M)
 ANALOG_PORTS = ("p1 p1b p1d p1db p2 p2b p2d p2db cf1 cf1b cf2 cf2b cmpclk fb fbb "
                 + " ".join(f"dem{i}" for i in range(9)) + " " + " ".join(f"dem{i}b" for i in range(9))
@@ -42,6 +32,7 @@ def env(name):
 
 
 def compile_ctrl(run_dir):
+    # d_cosim loads namib_ctrl.vvp from the run folder
     r = subprocess.run(["iverilog", "-g2012", "-o", os.path.join(run_dir, "namib_ctrl.vvp")] + RTL,
                        capture_output=True, text=True, cwd=ROOT)
     if r.returncode != 0:

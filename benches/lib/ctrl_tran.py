@@ -1,16 +1,6 @@
 # =============================================================================
 # ctrl_tran.py  controller alone on transistors over one CONVERT cycle
 # =============================================================================
-"""The controller on transistors (namib_logic: header, rail capacitor, spice/namib_ctrl.sp) is started
-inside CONVERT from the register state of the RTL (benches/lib/ctrl_window.sv) and run through one
-modulator cycle of 16 clock periods. Its 61 outputs are compared with the RTL at every clock period;
-a run that departs from the RTL gives no figure.
-
-ngspice ends some runs of this netlist with "timestep too small" (the Newton solution turns NaN after a
-step across a clock edge; which edge depends on the step sequence). Such a run is kept up to its last
-quiet point (a quarter period after a falling edge, clock low, logic settled), and the next run starts
-there from the RTL's state with other breakpoint spacing. The runs are counted and printed.
-"""
 import os
 import re
 import subprocess
@@ -28,7 +18,7 @@ T_EDGE = 1e-9
 C_LOAD = "20f"
 T_MAX = 100e-9            # largest step between edges
 
-#--- register state from the RTL -------------------------------------------
+# ---- register state from the RTL ---------------------------------------------
 
 
 def rtl_window(run_dir, cycle, seed):
@@ -60,7 +50,7 @@ def rtl_window(run_dir, cycle, seed):
     return state, bs, outs
 
 
-#--- flip-flops of the netlist ---------------------------------------------
+# ---- flip-flops of the netlist -----------------------------------------------
 
 
 def flops(netlist):
@@ -105,9 +95,8 @@ def q_value(q, state):
 
 
 def ic_lines(netlist, state, top, vdd):
-    # Latch nodes of sg13g2_dfrbpq_1: slave net5 (= Q) and net2, master net4 and net6 (= not D). At
-    # t = 0 the clock is low: rising-edge flops hold Q in the slave (the master follows D, left to the
-    # operating point); falling-edge flops hold it in the master, and their slave is transparent.
+    # Latch nodes of sg13g2_dfrbpq_1: slave net5 (Q) and net2, master net4 and net6 (not D). The clock
+    # is low at t = 0, so rising-edge flops hold Q in the slave and falling-edge flops in the master.
     path = {"namib_core": f"{top}.xctrl.xcore", "namib_aon": f"{top}.xctrl.xaon"}
     lines = []
     for sub, inst, q, edge in flops(netlist):
@@ -122,12 +111,12 @@ def ic_lines(netlist, state, top, vdd):
     return lines
 
 
-#--- deck --------------------------------------------------------------------
+# ---- deck --------------------------------------------------------------------
 
 
 def clock_pwl(vdd, t_stop, step):
-    # The clock is low at t = 0 and rises at TCLK/4. Corners every `step` through each edge and for
-    # 2 ns after it: each is a breakpoint, so ngspice takes no large step across an edge.
+    # Low at t = 0, first rise at TCLK/4. A corner every `step` through each edge and for 2 ns after
+    # it, so that ngspice takes no large step across an edge.
     pts, level, t = [(0.0, 0.0)], 0.0, TCLK / 4
     while t < t_stop:
         new = vdd - level
@@ -157,7 +146,7 @@ def bs_pwl(bs, vdd, start, t_stop):
     return " ".join(f"{a * 1e9:.4f}n {b:.4g}" for a, b in pts)
 
 
-def deck(hdr, bs, vdd, first, step, ic):
+def deck(hdr, bs, vdd, first, step, ic, cells=None):
     start = first * TCLK + TCLK / 4
     t_stop = (N_EDGES - first) * TCLK
     stdcell = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
@@ -167,6 +156,7 @@ def deck(hdr, bs, vdd, first, step, ic):
     return f"""* controller alone on transistors, CONVERT from quiet point {first}, the RTL's state
 .include {hdr}
 .include {stdcell}
+{f".include {cells}" if cells else ""}
 .include {ROOT}/spice/modulator.sp
 .include {ROOT}/spice/namib_sense.sp
 .include {ROOT}/spice/namib_ctrl.sp
@@ -190,7 +180,7 @@ wrdata ctrl_tran.txt i(vddd) v(xlog.vddl) {saves}
 """
 
 
-#--- run ---------------------------------------------------------------------
+# ---- run ---------------------------------------------------------------------
 
 
 def spice_run(run_dir, name, text):
@@ -236,19 +226,23 @@ def compare(data, vdd, outs, first, periods):
     return misses
 
 
-def run(run_dir, vdd, cycle=10, seed=4, steps=(0.5e-9, 0.25e-9, 0.4e-9), max_runs=8):
+def run(run_dir, vdd, cycle=10, seed=4, steps=(0.5e-9, 0.25e-9, 0.4e-9, 0.1e-9, 0.05e-9), max_runs=10, cells=None):
     """Mean vddd current (A) over one CONVERT cycle, the rail's minimum (V) and the number of runs."""
     hdr = cosim.env("SIGNOFF_HEADER")
     state, bs, outs = rtl_window(run_dir, cycle, seed)
     netlist = os.path.join(ROOT, "spice/namib_ctrl.sp")
     charge, rail_min, first, runs, notes = 0.0, vdd, 0, 0, []
+
+    # ngspice ends some runs with "timestep too small" after a clock edge (the Newton solution turns
+    # NaN, at an edge that depends on the step sequence). Such a run is kept up to its last quiet
+    # point, and the next one starts there from the RTL's state with another breakpoint spacing.
     while first < N_EDGES:
         if runs == max_runs:
             raise BenchError(f"{max_runs} runs reached quiet point {first} of {N_EDGES}: " + "; ".join(notes))
         step = steps[runs % len(steps)]
         runs += 1
         ic = ic_lines(netlist, state[first], "xlog", vdd)
-        data, died = spice_run(run_dir, f"ctrl_tran_{runs}", deck(hdr, bs, vdd, first, step, ic))
+        data, died = spice_run(run_dir, f"ctrl_tran_{runs}", deck(hdr, bs, vdd, first, step, ic, cells))
         t = data[:, 0]
         periods = int(np.floor(t[-1] / TCLK + 1e-9)) if died else N_EDGES - first
         periods = min(periods, N_EDGES - first)

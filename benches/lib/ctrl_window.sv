@@ -1,13 +1,6 @@
 // =============================================================================
 // ctrl_window.sv  RTL state and outputs over one CONVERT cycle
 // =============================================================================
-// Run with +cycle=K (CONVERT cycle) and +lfsr=S (comparator seed, non-zero).
-// Time t = 0 is the falling clock edge inside slot 0 of that cycle. Quiet point n (n = 0..16) is
-// t = n TCLK + TCLK/4, with the clock low and the logic settled. Prints:
-//   "state N NAME VALUE"  every register at quiet point N (N = 0..15), in decimal
-//   "bs T VALUE"          the comparator input at t = 0 and at each change (ns)
-//   "out N BITS"          the 61 outputs 0.4 TCLK after the rising edge that ends quiet point N-1
-//                         (N = 1..16), in the order of benches/lib/gen_ctrl_cosim.py (p1 first)
 
 `timescale 1ns/1ps
 
@@ -34,6 +27,8 @@ module ctrl_window;
         bs   <= lfsr[15];
     end
 
+    //--- outputs and registers --------------------------------------------
+    // bit order of benches/lib/gen_ctrl_cosim.py, p1 first
     function automatic string outputs();
         logic [60:0] v;
         string s = "";
@@ -81,6 +76,7 @@ module ctrl_window;
         #(5 * TCLK) pd = 0;
 
         // slot 0 of the CONVERT cycle, then its falling edge
+        // t = 0 is that edge, and quiet point n lies at n TCLK + TCLK/4, clock low and logic settled.
         forever begin
             @(posedge clk);
             #1;
@@ -93,6 +89,7 @@ module ctrl_window;
         $display("bs 0.000 %0d", bs);
         recording = 1;
 
+        // state at each quiet point, outputs 0.4 TCLK after the next rising edge
         for (int n = 0; n < N_EDGES; n++) begin
             #(TCLK / 4) dump_state(n);
             #(TCLK / 4 + 0.4 * TCLK) $display("out %0d %s", n + 1, outputs());

@@ -1,11 +1,9 @@
 # =============================================================================
 # gen_ctrl_cosim.py  writes the d_cosim wrapper of namib_ctrl
 # =============================================================================
-"""Writes benches/lib/ctrl_cosim.inc, the d_cosim wrapper of namib_ctrl for ngspice benches.
+"""Run from the project root."""
 
-The bit order must equal that of rtl/namib_ctrl_cosim.sv (dout[0] first). Run from the project root:
-    python3 benches/lib/gen_ctrl_cosim.py
-"""
+# output order of rtl/namib_ctrl_cosim.sv, dout[0] first
 NAMES = (["p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db", "cf1", "cf1b", "cf2", "cf2b",
           "cmpclk", "fb", "fbb"]
          + [f"dem{i}" for i in range(9)] + [f"dem{i}b" for i in range(9)]
@@ -16,8 +14,7 @@ NAMES = (["p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db", "cf1", "cf1b",
 def main() -> None:
     assert len(NAMES) == 61
     ports = " ".join(NAMES)
-    # d_cosim takes the ports in order, each most significant bit first: dout0 = bits 31..0,
-    # then dout1 = bits 60..32 (see rtl/namib_ctrl_cosim.sv)
+    # d_cosim takes each port most significant bit first: dout0 = bits 31..0, then dout1 = bits 60..32
     order = list(reversed(NAMES[:32])) + list(reversed(NAMES[32:]))
     dnames = " ".join("q_" + n for n in order)
     anames = " ".join(order)

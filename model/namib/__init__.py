@@ -1,1 +1,3 @@
-"""namib: the Python model of namib-sense: sequences, behavioural modulator, decoder and trim."""
+# =============================================================================
+# __init__.py  namib model: sequences, loop, decoder and trim
+# =============================================================================

@@ -1,22 +1,8 @@
-"""Block simulations that feed the namib-sense model: one ngspice session, two circuits, one parse.
-
-What the session simulates (one corner, one mismatch sample, the run's temperature T and the trim
-temperature 30 C; `option temp` changes the temperature, so the mismatch draw is the same at both):
-  - circuit 1, real bias + core: the 18 DEM states (state j = 9 swp + p, dem = onehot(p) XOR swp,
-    review R1) as one DC sweep of a state source, each point a DC operating point started from the
-    last: v(vbe0) and dVBE = v(vbe0) - v(vbe1), fully settled (whether the circuit settles within a
-    phase is the wake and tb benches' business, not the model's).
-  - circuit 2 (loaded by `source` in the same session), its own real bias instance:
-      OTA1 and OTA2 each in its integrating-phase loop (loads as in the modulator): open-loop
-      differential gain out/in at the OTA's own pins, from a voltage injection at 10 mHz (below each
-      OTA's dominant pole); OTA2 also at differential outputs of +-Y_SWING (its gain falls at the
-      swing ends), OTA1 at 0 only (its operating point is slow, notes); OTA1's offset (chop = 1);
-      int1's capacitor arrays (cu12, cu2, cu2, cu16, cu16 a side, from spice/modulator.sp, every unit
-      its own instance and mismatch draw): C = |Im I| / (2 pi f) at f = 1 MHz, 1 V AC across each.
-The deck prints every figure as `name = value`; `parse_log` collects them, and `simulate` refuses a
-run in which any analysis failed (each must open its own new plot; a failed one leaves the previous
-plot current, whose values would otherwise be read again) or whose results are implausible.
-Notes: doc/notes/model.md.
+# =============================================================================
+# blocks.py  block simulations that feed the model
+# =============================================================================
+"""Both circuits run at the trim temperature and at the run's, changed with `option temp`, so that
+the mismatch draw is the same at both.
 """
 import math
 import os
@@ -63,10 +49,9 @@ def _head(a, title, header, netlist):
 
 
 def write_decks(path, path2, header, netlist, modulator_sp, vdd, t_run):
-    """path: the session's deck (circuit 1, bias + core, and the control of both circuits);
-    path2: circuit 2 (its own real bias instance + the OTA tests + the capacitor arrays), which the
-    control loads with `source` in the same session. Two circuits, so that neither's operating point
-    slows or disturbs the other (the OTA copies' gate leakage on vbp moved dVBE by 0.4 uV)."""
+    """path: circuit 1 (bias and core) and the control; path2: circuit 2 (its own bias, the OTA tests
+    and the capacitor arrays), loaded with `source`. The OTA copies sit apart from the core, because
+    their gate leakage on vbp moves dVBE."""
     L2 = []
     b = L2.append
     _head(b, "* model bench, circuit 2: real bias, OTA1/OTA2 gain tests, int1 capacitor arrays", header, netlist)
@@ -81,8 +66,8 @@ def write_decks(path, path2, header, netlist, modulator_sp, vdd, t_run):
     a("* the sensed nodes see the modulator's sampling caps (static here; no effect at DC)")
     a("cv0 vbe0 0 1p")
     a("cv1 vbe1 0 1p")
-    a("* DEM state j = v(sel) (0..17, a DC sweep: each state starts from the last one's solution):")
-    a("* swp = (j > 8.5); dem_i = onehot(j - 9 swp)_i XOR swp (review R1)")
+    a("* DEM state j = v(sel), swept 0..17 so that each state starts from the last one's solution")
+    a("* swp = (j > 8.5), dem_i = onehot(j - 9 swp)_i XOR swp")
     a("vsel sel 0 dc 0")
     a("bsw swp 0 v = {vdd} * (v(sel) > 8.5)")
     a("bswb swpb 0 v = {vdd} * (v(sel) < 8.5)")
@@ -99,12 +84,10 @@ def write_decks(path, path2, header, netlist, modulator_sp, vdd, t_run):
     b("vlo lo 0 0")
     for k, y in SWINGS.items():
         d = y / 2
-        # ---- OTA1 (one copy, at 0 only: its operating point costs ~1 s of gmin stepping a copy at ss,
-        # and three copies took the run past 10 s; its gain at +-0.2 V is 1-8 dB lower, see the notes)
-        # Cs + Cfb(k1) = 14 Cu = 3.5 pF on each virtual ground, Cint1 16 Cu = 4 pF, 1 pF load.
-        # DC loop: 100 MOhm from each virtual ground to a buffered copy of the opposite output plus d,
-        # so the outputs settle at a difference of 2 d; cmc held through 10 MOhm at the SC CMFB's
-        # equilibrium (cmc = vbn + out_cm - vcm, clamped), as in benches/ota1_pm.sp.
+        # OTA1: 14 Cu on each virtual ground, Cint1 16 Cu, 1 pF load
+        # One copy at zero swing only, because OTA1's operating point needs gmin stepping at ss and
+        # each copy adds about a second. The DC path to the opposite output is offset by d, so the
+        # outputs settle 2 d apart; cmc is held at the SC CMFB's clamped equilibrium.
         if k == "z":
             b(f"xo1{k} vdd 0 a1p{k} a1n{k} o1p{k} o1n{k} vcm vbp vbn vbpc vbnc chop chopb lo hi hi lo ota1")
             b(f"vj1p{k} a1p{k} g1p{k} dc 0 ac 0.5")
@@ -121,9 +104,9 @@ def write_decks(path, path2, header, netlist, modulator_sp, vdd, t_run):
             b(f"bsv1n{k} sv1n{k} 0 v = v(o1p{k}) - {d}")
             b(f"rcm1{k} xo1{k}.cmc cmr1{k} 10Meg")
             b(f"bcm1{k} cmr1{k} 0 v = max(0, min(0.6, v(vbn) + (v(o1p{k}) + v(o1n{k}))/2 - v(vcm)))")
-        # ---- OTA2: C2in 1 Cu = 0.25 pF on each virtual ground, Cint2 4 Cu = 1 pF, 0.5 pF load
-        # (Ca2 + wiring); cmc held through 10 MOhm at the SC CMFB's equilibrium (a source tied straight
-        # to cmc, as benches/ota2.sp does, left the matrix singular during gmin stepping at ss -40 C).
+        # OTA2: C2in 1 Cu on each virtual ground, Cint2 4 Cu, 0.5 pF load (Ca2 and wiring)
+        # cmc is held through 10 MOhm, because a source tied straight to it left the matrix singular
+        # during gmin stepping at ss -40 C.
         b(f"xo2{k} vdd 0 a2p{k} a2n{k} o2p{k} o2n{k} vcm vbp vbn hi lo lo hi ota2")
         b(f"vj2p{k} a2p{k} g2p{k} dc 0 ac 0.5")
         b(f"vj2n{k} a2n{k} g2n{k} dc 0 ac 0.5 180")
@@ -139,14 +122,22 @@ def write_decks(path, path2, header, netlist, modulator_sp, vdd, t_run):
         b(f"bsv2n{k} sv2n{k} 0 v = v(o2p{k}) - {d}")
         b(f"rcm2{k} xo2{k}.cmc cmr2{k} 10Meg")
         b(f"bcm2{k} cmr2{k} 0 v = max(0, min(0.6, v(vbn) + (v(o2p{k}) + v(o2n{k}))/2 - v(vcm)))")
+    # Each readout is f(operating point) * v(dcref), so its ac value is exactly f: the ac analysis
+    # reads the operating point it solves anyway.
+    b("* operating-point readouts")
+    b("vdcref dcref 0 dc 0 ac 1")
+    dc = {"vos1": "v(a1pz) - v(a1nz)", "vbn": "v(vbn)", "yo1z": "v(o1pz) - v(o1nz)"}
+    dc.update({f"yo2{k}": f"v(o2p{k}) - v(o2n{k})" for k in SWINGS})
+    for name, expr in dc.items():
+        b(f"bdc_{name} dc_{name} 0 v = ({expr}) * v(dcref)")
     b("* int1 capacitor arrays: 1 V AC on the top plate, current read in the bottom plate's 0 V source")
     for name, (sub, _) in CAPS.items():
         b(f"vct{name} ct{name} 0 dc 0 ac 1")
         b(f"xk{name} ct{name} cb{name} {sub}")
         b(f"vcb{name} cb{name} 0 dc 0")
-    # starting point of the operating point (tt values): without it OTA1's operating point needed
-    # gmin stepping, 0.7 s a copy; with it, direct Newton at tt, ss and ff. (Nodes near vdd are left
-    # out: a {vdd-...} expression in .nodeset brought the gmin stepping back at ss.)
+    # operating-point start, tt values
+    # Nodes near vdd are left out, because a {vdd-...} expression in .nodeset brought gmin stepping
+    # back at ss.
     ns1 = {"d1": 0.166, "d2": 0.166, "s1": 0.166, "s2": 0.166, "gb1": 0.357, "gb2": 0.357, "gp": 0.437,
            "gn": 0.437, "ap": 0.437, "an": 0.437, "bp": 0.248, "bn": 0.248, "cmc": 0.248, "ob1": 0.171,
            "ob2": 0.171, "tb1": 0.548, "tb2": 0.548, "vref": 0.17}
@@ -160,8 +151,7 @@ def write_decks(path, path2, header, netlist, modulator_sp, vdd, t_run):
         f.write("\n".join(L2) + "\n")
     a(".control")
     a("set noaskquit")
-    a("* reltol 1e-5: dVBE to well under 0.1 uV (the same to 1e-5 uV as with 1e-4 on bias + core;")
-    a("* 1e-6 with abstol 1e-15 made the operating point fail)")
+    a("* reltol 1e-5, because 1e-6 with abstol 1e-15 made the operating point fail")
     a("option reltol=1e-5")
     for tag, temp in (("a", T_TRIM), ("b", t_run)):
         a(f"option temp={temp}")
@@ -173,26 +163,23 @@ def write_decks(path, path2, header, netlist, modulator_sp, vdd, t_run):
             a(f"let vb0_{tag}_{j} = vb0[{j}]")
             a(f"let dvu_{tag}_{j} = dvu[{j}]")
             a(f"print vb0_{tag}_{j} dvu_{tag}_{j}")
-    a("* circuit 2, same session: OTA tests and capacitor arrays")
+    a("* circuit 2, loaded with source: OTA tests and capacitor arrays")
     a(f"source {path2}")
     a("option reltol=1e-5")
     for tag, temp in (("a", T_TRIM), ("b", t_run)):
         a(f"option temp={temp}")
-        a("op")
-        a(f'echo "plot_{tag}_op = $curplot"')
-        a(f"let vos1_{tag} = v(a1pz) - v(a1nz)")
-        a(f"let vbn_{tag} = v(vbn)")
-        a(f"print vos1_{tag} vbn_{tag}")
-        a(f"let yo1z_{tag} = v(o1pz) - v(o1nz)")
-        a(f"print yo1z_{tag}")
-        for k in SWINGS:
-            a(f"let yo2{k}_{tag} = v(o2p{k}) - v(o2n{k})")
-            a(f"print yo2{k}_{tag}")
         a(f"ac dec 1 {F_GAIN} {F_CAP}")     # points 0.01 Hz ... 1 MHz: [0] gain, [8] caps
         a(f'echo "plot_{tag}_ac = $curplot"')
         a(f"let fg_{tag} = real(frequency[0])")
         a(f"let fc_{tag} = real(frequency[8])")
         a(f"print fg_{tag} fc_{tag}")
+        a(f"let vos1_{tag} = real(v(dc_vos1)[0])")
+        a(f"let vbn_{tag} = real(v(dc_vbn)[0])")
+        a(f"let yo1z_{tag} = real(v(dc_yo1z)[0])")
+        a(f"print vos1_{tag} vbn_{tag} yo1z_{tag}")
+        for k in SWINGS:
+            a(f"let yo2{k}_{tag} = real(v(dc_yo2{k})[0])")
+            a(f"print yo2{k}_{tag}")
         a(f"let ga1z_{tag} = mag((v(o1pz) - v(o1nz)) / (v(a1pz) - v(a1nz)))")
         a(f"let a1z_{tag} = ga1z_{tag}[0]")
         a(f"print a1z_{tag}")
@@ -283,11 +270,12 @@ def _check(r: TempResult, vdd):
 
 
 def simulate(run_dir, header, netlist, root, vdd, t_run, env=None, timeout=120):
-    """Write the deck in run_dir, run ngspice there (one session), parse and check. Returns BlockResult."""
+    """Write the deck in run_dir, run ngspice there once, parse and check. Returns BlockResult."""
     deck = os.path.join(run_dir, "model_blocks.sp")
     deck2 = os.path.join(run_dir, "model_otas.sp")
     logp = os.path.join(run_dir, "model_blocks.log")
     write_decks(deck, deck2, header, netlist, os.path.join(root, "spice", "modulator.sp"), vdd, t_run)
+
     try:
         p = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, capture_output=True, text=True,
                            timeout=timeout, env=env)
@@ -298,8 +286,9 @@ def simulate(run_dir, header, netlist, root, vdd, t_run, env=None, timeout=120):
         f.write(text)
     if p.returncode != 0:
         raise BlockSimError(f"ngspice exited {p.returncode}; see {logp}")
-    # real failures only: ngspice also prints "Dynamic gmin stepping failed" or "singular matrix"
-    # as warnings on its way to a converged operating point (seen at ss -40 C), which are not
+
+    # ngspice also prints "Dynamic gmin stepping failed" and "singular matrix" on its way to a
+    # converged operating point, so only these count as failures
     for pat in (r"^\s*Error\b", r"[Tt]imestep too small", r"could not be simulated", r"doAnalyses",
                 r"[Nn]o convergence"):
         m = re.search(pat + r".*", text, re.M)
@@ -308,16 +297,21 @@ def simulate(run_dir, header, netlist, root, vdd, t_run, env=None, timeout=120):
     vals, plots = parse_log(text)
     if vals.get("deck_done") != 1:
         raise BlockSimError(f"the deck did not reach its end; see {logp}")
-    expected = ["plot_a_dc", "plot_b_dc", "plot_a_op", "plot_a_ac", "plot_b_op", "plot_b_ac"]
+
+    # every analysis must open its own plot: a failed one leaves the last plot current
+    expected = ["plot_a_dc", "plot_b_dc", "plot_a_ac", "plot_b_ac"]
     missing = [e for e in expected if e not in plots]
     if missing:
         raise BlockSimError(f"analyses missing: {missing[:4]}; see {logp}")
     names = [plots[e] for e in expected]
     if len(set(names)) != len(names):
         raise BlockSimError(f"an analysis failed (a plot was reused: {names}); see {logp}")
+
     for t in "ab":
         if abs(vals.get(f"fg_{t}", 0) / F_GAIN - 1) > 1e-6 or abs(vals.get(f"fc_{t}", 0) / F_CAP - 1) > 1e-6:
             raise BlockSimError(f"AC frequencies not as expected; see {logp}")
+
+    # results and plausibility
     try:
         res = BlockResult(trim=_temp_result("a", T_TRIM, vals), run=_temp_result("b", t_run, vals), log=logp)
     except KeyError as e:

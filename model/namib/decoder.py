@@ -1,12 +1,14 @@
-"""Decoder of namib-sense: bitstream or data word D -> X -> mu -> T.
+# =============================================================================
+# decoder.py  bitstream or data word to temperature
+# =============================================================================
+"""
+    X  = D / sum(w),  D = sum_n w_n b_n,  w_n = N - n + 1
+    mu = alpha0 X / (alpha X + k),  k = 6 (k1) or 3 (k2)
+    T  = A mu + B + sum_i c_i (mu - mu_ref)^(i+2)    [deg C]
 
-    X  = D / sum(w),  D = sum_n w_n b_n,  w_n = N - n + 1                     (incremental, CoI^2 weights)
-    mu = alpha0 X / (alpha X + k)                                             (k = 6 in range k1, 3 in k2)
-    T  = A mu + B + sum_i c_i (mu - mu_ref)^(i+2)      [deg C]
-alpha0, A, B and c_i are fitted once on the nominal typical model (model/fit_constants.py writes
-model/namib/constants.json and says so). Per part only alpha is trimmed (namib.trim), in the denominator
-only: a PTAT error c of VBE0/dVBE (the emitter-area spread) then cancels exactly, alpha = alpha0 - c
-(second review, case 1).
+alpha0, A, B and c_i are fitted once on the nominal typical model (model/fit_constants.py). Only
+alpha is trimmed per part, and in the denominator only, so that a PTAT error c of VBE0/dVBE (the
+emitter-area spread) cancels exactly with alpha = alpha0 - c.
 """
 import json
 import os

@@ -1,14 +1,15 @@
-"""Behavioural second-order incremental modulator of namib-sense, cycle by cycle.
-
-Per cycle n (the circuit's phases, spice/modulator.sp):
+# =============================================================================
+# modulator.py  behavioural incremental modulator, cycle by cycle
+# =============================================================================
+"""Per cycle n, in the phases of spice/modulator.sp:
     p1: y2 <- y2 * l2 + c * y1[n-1]           (int2 integrates what its input caps sampled)
     p2: y1 <- y1 * l1 + 2 (Cs dVBE_n - fb_n Cfb VBE0_n + Cs_p q_os) / Cint1
     slot 15: fb[n+1] = 1 if a1 y1 + a2 y2 + v_cmp > 0
 with the state (pointer, swap, chop) of each cycle from namib.sequences, dVBE_n and VBE0_n the core's values
 in that state, and l1, l2 the integrators' leak per cycle from the OTAs' finite gain A:
-    l = 1 - (Cin_total / Cint) / A   (charge left behind on the virtual ground each transfer).
-OTA1's input offset enters int1 as chop_n * v_os (the chopper modulates it); the comparator's offset adds to the sum.
-DECIDE runs the same int1 with int2 held at zero and fb forced to 1,0,1,1; y1 > 0 chooses k2.
+    l = 1 - (Cin_total / Cint) / A   (charge left behind on the virtual ground each transfer)
+OTA1's input offset enters int1 chopped, as chop_n * v_os. DECIDE runs the same int1 with int2 held
+at zero and fb forced to 1,0,1,1, and y1 > 0 chooses k2.
 """
 from dataclasses import dataclass, field
 import numpy as np
@@ -64,6 +65,8 @@ def run(dvbe: np.ndarray, vbe0: np.ndarray, prm: LoopParams = LoopParams(), forc
         q = prm.cs * dvbe[j] - seq.DEC_FB[i] * prm.cfb_k1 * vbe0[j] + cin1 * chop * prm.v_os1
         y1 = y1 * l1 + 2.0 * q / prm.cint1_k1
     y1_dec = y1
+
+    # CONVERT in the chosen range
     k2 = (prm.ca1 * y1 + prm.v_cmp > 0) if force_k2 is None else bool(force_k2)
     cfb = prm.cfb_k2 if k2 else prm.cfb_k1
     cint1 = prm.cint1_k2 if k2 else prm.cint1_k1

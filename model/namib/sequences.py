@@ -1,9 +1,8 @@
-"""The controller's sequences, as rtl/namib_core.sv makes them (the RTL bench checks the same rules).
-
-DECIDE (4 cycles): pointer 0..3, swap 0,1,1,0, chop 0,1,0,1, fb forced 1,0,1,1.
-CONVERT (N = 162 cycles, i = 0..161): pointer 0..8 upward for i = 0..80, then mirrored (p[i] = p[161-i]);
-swap = i[0] ^ i[1]; chop = i[1] ^ i[2]; fb[0] = 0 (the comparator was just reset), then the comparator's bit.
-Weights: w_n = N - n + 1 for n = 1..N, sum 13203; D = sum w_n fb_n.
+# =============================================================================
+# sequences.py  DEM, swap and chop sequences of the controller
+# =============================================================================
+"""As rtl/namib_core.sv makes them. The CONVERT pointer is mirrored about the middle, so that every
+pointer value carries the same weight.
 """
 import numpy as np
 
@@ -12,6 +11,7 @@ N_DEC = 4
 SUM_W = N_CONV * (N_CONV + 1) // 2          # 13203
 WEIGHTS = np.arange(N_CONV, 0, -1)          # w_1 = 162 ... w_162 = 1
 
+# DECIDE
 DEC_PTR = np.array([0, 1, 2, 3])
 DEC_SWP = np.array([0, 1, 1, 0])
 DEC_CHOP = np.array([0, 1, 0, 1])

@@ -1,8 +1,6 @@
-"""One-point trim of namib-sense and the worst point of an error curve.
-
-trim_alpha: the alpha (denominator only) that makes a part read t_trim at its measured X there:
-    T(mu) = t_trim  =>  mu* = T^-1(t_trim);  mu* = alpha0 X / (alpha X + k)  =>  alpha = alpha0 / mu* - k / X
-"""
+# =============================================================================
+# trim.py  one-point alpha trim and worst point of a curve
+# =============================================================================
 import numpy as np
 from scipy.optimize import brentq
 
@@ -14,6 +12,7 @@ def mu_for_t(t: float, c: Constants) -> float:
 
 
 def trim_alpha(x_at_trim: float, k2: bool, t_trim: float = 30.0, c: Constants = None) -> float:
+    """mu* = T^-1(t_trim) = alpha0 X / (alpha X + k)  =>  alpha = alpha0 / mu* - k / X"""
     c = c or load_constants()
     mu = mu_for_t(t_trim, c)
     return c.alpha0 / mu - K_RANGE[bool(k2)] / x_at_trim

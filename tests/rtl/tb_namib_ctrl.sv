@@ -4,7 +4,8 @@
 //   review R1: in every running cycle exactly one unit feeds the BJT not sensed as vbe0;
 //   the weighted first moments of the swap, chop and DEM-pointer sequences;
 //   review R2: pd mid-CONVERT, pd with the clock stopped, release from OFF;
-//   non-overlap of the phases, and the result handshake (data and krange change only where busy falls).
+//   non-overlap of the phases, and the result handshake (data and krange change only where busy falls);
+//   wake-up: top plates held open in WAKE, busy 24.5 slots after pda falls; cf1 ends before p1 starts.
 // Prints "N passed, M failed" and exits non-zero on any failure.
 
 `timescale 1ns/1ps
@@ -43,7 +44,8 @@ module tb_namib_ctrl;
     int ptr_seen[0:N-1];
     int bs_at_end[0:N-1];
     bit in_conv;
-    int r1_fail = 0, ovl_fail = 0, comp_fail = 0;
+    int r1_fail = 0, ovl_fail = 0, comp_fail = 0, wake_fail = 0;
+    realtime t_pda, t_busy;
 
     function automatic int popcount9(input logic [8:0] v);
         int c = 0; for (int i = 0; i < 9; i++) c += v[i]; return c;
@@ -55,8 +57,11 @@ module tb_namib_ctrl;
     // continuous checks
     always @(p1 or p1d or p2 or p2d or cf1 or cf2) begin
         #1;
-        if ((p1d && p2d) || (cf1 && cf2) || (p1 && !p1d) || (p2 && !p2d)) ovl_fail++;
+        if ((p1d && p2d) || (cf1 && cf2) || (p1 && !p1d) || (p2 && !p2d) || (cf1 && p1)) ovl_fail++;
+        if (!pda && dut.u_core.st == 3'd1 && (p1 || p2)) wake_fail++;
     end
+    always @(negedge pda) t_pda = $realtime;
+    always @(posedge busy) t_busy = $realtime;
     always @(posedge clk) begin
         #10;
         if (!pda && (p1b !== (~p1 & 1'b1) || demb !== ~dem || fbb !== ~fb || chopb !== ~chop)) comp_fail++;
@@ -142,6 +147,9 @@ module tb_namib_ctrl;
         check($time < TCLK*5.3 + 3*TCLK, "pd release synchronised within 3 clocks");
         // first conversion: random bits, 50 %
         bias_pct = 50; check_conversion("conv1 (p=0.5)");
+        // pda falls on a falling clock edge, so busy follows 24 slots and a half later
+        check(t_busy - t_pda > TCLK*24.4 && t_busy - t_pda < TCLK*24.6,
+              $sformatf("busy rises 24.5 slots after pda falls (%0.2f)", (t_busy - t_pda)/TCLK));
         bias_pct = 30; check_conversion("conv2 (p=0.3)");
         bias_pct = 85; check_conversion("conv3 (p=0.85)");
         // pd in the middle of CONVERT: all low, valid cleared, at once
@@ -171,6 +179,7 @@ module tb_namib_ctrl;
         bias_pct = 55; check_conversion("after an unused state (p=0.55)");
         check(r1_fail == 0, $sformatf("R1: one unit to the BJT not sensed as vbe0 (%0d bad cycles)", r1_fail));
         check(ovl_fail == 0, $sformatf("phases non-overlapping (%0d bad)", ovl_fail));
+        check(wake_fail == 0, $sformatf("no p1 or p2 in WAKE (%0d bad)", wake_fail));
         check(comp_fail == 0, $sformatf("complements (%0d bad)", comp_fail));
         check(data_changes_bad == 0, $sformatf("data and krange change only where busy falls (%0d bad)", data_changes_bad));
         $display("%0d passed, %0d failed", passed, failed);

@@ -7,10 +7,11 @@ conversion, sub-ranging k1 = 6 below about 75 °C and k2 = 3 above), and decodes
 temperature. Target: ±2.0 °C (3σ) after a one-point trim from −40 to 125 °C, at most 10 µA from
 1.08–1.32 V, with a power-down pin and a specified wake-up.
 
-This is the first cut: every block is on transistors, the controller is co-simulated in the
-whole-macro benches and runs on transistors in the current benches, and the macro converts end to
-end. Corners, mismatch, the drawn core, its extraction, the controller's OpenROAD flow and the
-datasheet come next; what is not met or not built yet is listed in `signoff/pending`.
+Every block is on transistors. The core (the npn13G2 array, its DEM and sense gates and the unit
+sources) is drawn, passes DRC and LVS, and the rows that list it simulate its extraction
+(capacitance only). The controller is co-simulated from its RTL in the whole-macro benches and runs
+on transistors in the current and rail benches. What is not met or not built yet is listed in
+`signoff/pending`; the controller's OpenROAD flow and the datasheet are among it.
 
 ## Block diagram
 
@@ -85,10 +86,12 @@ minutes, over the 180-minute budget (signoff/pending: ci_bench_time).
 
     make tb CORNER=ss TEMP=-40      # the whole macro, controller co-simulated: one decision, one conversion;
                                     # prints mu, the decoded temperature and its error
+    make layout                     # the drawn core: GDS, its extraction and the kit's DRC (build/layout/)
     make test                       # what CI runs: pytest, the RTL bench, the controller netlist check,
-                                    # and signoff run signoff/namib.toml
+                                    # make layout, signoff run signoff/core.toml and signoff/namib.toml
 
 Other targets: `make wake|iact|ipd|resolution|ota1_pm CORNER=.. TEMP=..`, `make sim BENCH=core`,
+`make pex CORNER=.. TEMP=..` (tb and the model on the extracted core),
 `make model CORNER=.. TEMP=a:b:c` (the model's error curve), `make ctrl` (synthesis and the
 controller's transistor netlist), `make constants` (the decoder constants, fitted at tt).
 
@@ -96,10 +99,12 @@ controller's transistor netlist), `make constants` (the decoder constants, fitte
 
 - **`signoff`**, the sign-off command of this machine: `signoff run signoff/namib.toml` judges every
   row of the specification (`signoff/namib.limits.toml`, an exact copy of the locked limits) and the
-  project's own rows (`signoff/namib.toml`). Its last line is the verdict: only **SIGNOFF PASS** is
-  signed off. SIGNOFF OPEN means that everything that failed is on the pending list
-  (`signoff/pending`), which CI prints.
+  project's own rows (`signoff/namib.toml`); `signoff run signoff/core.toml` judges the drawn core
+  (DRC, LVS, extraction, its own row and its layout fault). Its last line is the verdict: only
+  **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending
+  list (`signoff/pending`), which CI prints.
 - ngspice 45 (with XSPICE `d_cosim` and Icarus's `ivlng`), Icarus Verilog, Yosys with `read_slang`,
+  KLayout (the kit's PCells and DRC decks) and Magic (the extraction that signoff runs),
   the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest (`requirements.txt`;
   `.ci/run` installs them).
 
@@ -126,15 +131,18 @@ next 4.1 ms. The last result is lost in power-down.
 
 - The controller gives every switch control with its complement (p1/p1b … rst_int/rst_intb), so the
   analog blocks need no inverters; in power-down all outputs and complements are low.
-- The bias block has a fifth output, vcm (0.40–0.48 V), the common mode of both integrators and the
-  comparator; OTA1 and OTA2 take their CMFB phases on cf1/cf2, which run at the slot rate in WAKE.
+- The bias block has a fifth output, vcm (0.38–0.50 V over the corners), the common mode of both
+  integrators and the comparator, driven by a follower so that it is settled within WAKE. OTA1 and
+  OTA2 take their CMFB phases on cf1/cf2, which run at the slot rate in WAKE (24 slots, busy 39.5 µs
+  after pd falls); while converting, cf1 takes the first half of slot 0, where vcm is quiet, and cf2
+  runs with p2.
 - OTA2 makes its own cascode bias from one extra unit current (no vbnc port), and uses NMOS-only
   CMFB switches (cf1b/cf2b unused): full transmission gates leaked into its floating CMFB node at
   125 °C (doc/notes/ota2cmp.md).
-- ksel doubles only Cfb and Cint1, not int2's input or the feedforward capacitors (second review,
-  case 4; doc/design_review.rst).
+- ksel doubles only Cfb and Cint1, not int2's input or the feedforward capacitors (review case S4,
+  doc/design_review.rst).
 - α is trimmed in the denominator only, μ = α0·X/(α·X + k), which cancels a PTAT VBE0 error exactly
-  (second review, case 1).
+  (review case S1).
 - The controller is synthesised in two parts: namib_aon (always on: synchroniser, clock gate,
   isolation) and namib_core (on the switched rail); `spice/namib_ctrl.sp` is generated from them.
 - The first bit of a conversion is 0 by rule (the comparator is reset at CONVERT entry); the DECIDE
@@ -152,7 +160,7 @@ next 4.1 ms. The last result is lost in power-down.
 ## Repository
 
 `spice/` blocks (leaves bias, core, ota1, ota2, cmp; parents modulator, namib_sense; namib_ctrl,
-generated) · `rtl/` controller · `flow/` synthesis and netlist generator · `benches/` decks and bench
+generated) · `layout/` the drawn core (klayout.db script, plot, extraction fix-up) · `rtl/` controller · `flow/` synthesis and netlist generator · `benches/` decks and bench
 scripts · `model/namib/` Python model, decoder, trim · `tests/` pytest and the RTL bench · `signoff/`
-configuration, locked limits, pending list · `doc/` design notes, review table, block notes ·
-`doc/design_review.rst` the second review's cases · `Makefile` · `.ci/run`.
+configurations (namib, core), locked limits, pending list · `doc/` design notes, block notes, the
+review table `doc/design_review.rst`, the core's layout plot · `Makefile` · `.ci/run`.

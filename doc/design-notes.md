@@ -105,3 +105,165 @@ the failures met at the level of the macro, the controller and the benches.
     the pulse, no gain. Neither clock could be kept: Icarus then ran ahead of ngspice, every rejected
     step after a clock edge gave "time reversal in Icarus Shim VPI", and the Verilog cannot step back.
     The clock stays an analog source.
+    A second round, each on the first 300 µs of the same deck at tt 27 °C (WAKE, DECIDE and six
+    CONVERT cycles: 8,382 accepted time points, 665 rejected, 26,439 Newton iterations, 60 s on an
+    idle core). A profile of that run puts 76 % of the time in PSP evaluation (`psp103.osdi` and
+    its `pow`, `log` and `exp` calls), so the time follows the iteration count. A quiet slot takes
+    22 to 32 time points and a slot with switching 42 to 66: every breakpoint (the clock's four
+    corners, each bridge edge) restarts the step at a tenth of the last one, and the step can at
+    most double from there. Tried: clock edges of 50 ns in place of 5 ns, 6.5 % fewer time points
+    but 0.8 % fewer iterations; bridge edges of 0.2, 5 and 20 ns in place of 2 ns, no change; trtol
+    20, 50 and 1,000, exactly the same steps (the local truncation error never sets the step here);
+    itl4 6 and 30 and itl3 2, the same; reltol 5e-3, 15 % fewer time points and 4 % fewer
+    iterations (not kept: the D word was not checked against it); abstol 1e-10, vntol 1e-5 and
+    chgtol 1e-13 together, "timestep too small" at 132 µs. None of these reaches the factor of
+    about 2.5 a run still needs on the slower machine, so the bench's run time stays on the
+    pending list with its figures.
+14. **OTA1's gain was 74.4 dB at ss −40 °C on the real bias (ota1_pm, 2026-12-21).** Cause: the
+    1u/0.5u PMOS cascodes need a large VSG at 3.5 I_u while the vbpc diode's VSG falls with the
+    real I_u (73 nA), so the PMOS sources were left 0.09 V of V_SD. Fix: cascodes 4u/0.5u, 87.6 dB at
+    ss −40 °C and 91.0 dB at tt 27 °C (doc/notes/ota1.md).
+15. **ota1_boost_overshoot missed at ff 125 °C: 14.6 % against 10 % (ota_steps, 2026-12-21).** The
+    boost loop was taken to be faster at 411 nA while the folding node's pole is not. Each attempt
+    below was run on a scratch copy of `spice/ota1.sp` in `ota_steps` at ff 125 °C, with the bench's
+    first start-up hold (note 18). Attempt 1: 38 fF from each boost output to vss; the folding node
+    started at 87 mV and the bench stopped on its own check, no figure. Attempt 2: 54 fF there,
+    27.4 %, with OTA1's output CM 0.84 V at the step (vcm 0.504 V). Attempt 3: 100 fF there, 13.9 %,
+    CM 0.73 V. Attempt 4: both boost tails halved (1u/16u, I_u/4), 3.7 % at ss −40 °C, while the
+    ff run stopped at 12.5 µs with "timestep too small" at vbp. With CMFB switches at l = 0.5 µm
+    (a check, not a fix) the figure was 14.7 % at a CM of 0.58 V. Cause found so far: the figure
+    follows OTA1's output CM at the step, which the bench left 0.07–0.34 V above vcm and still
+    moving (note 18), so none of these runs measures the boost loop at its operating point. The
+    circuit is unchanged and the row stays unmet. On the bench with the new start-up hold the
+    figure is 17.2 % at ff 125 °C (9.7 % at tt 27 °C, 6.0 % at ss −40 °C); doc/notes/ota1.md.
+16. **The extracted core stopped at ff 125 °C ("timestep too small" in a QB npn13G2 at the first DEM
+    switch, core bench, 2026-12-21).** Cause: the netlist that signoff writes from Magic's extraction
+    gives each npn13G2 only nx, so the kit's default selft = 1 came back and self-heating stalled the
+    diode, as in review R6. Fix: `layout/pex_selft.py` puts selft = 0 back on every npn13G2, and the
+    core's `extracted` key names that netlist, which signoff checks against the schematic and Magic's
+    capacitance (doc/notes/layout.md).
+17. **The first drawing added 106 fF to qa and 61 fF between qa and qb, and the sampled dVBE error at
+    ss −40 °C rose from 17.0 µV (schematic) to 25.1 µV (core bench, 2026-12-21).** Cause: the qa and qb
+    tracks ran the whole array 0.3 µm wide and 0.3 µm apart. Fix: tracks 0.2 µm wide and 0.6 µm apart,
+    channel lines 0.3 µm: qa 78 fF, 34 fF between qa and qb, 22.3 µV.
+18. **OTA1's output CM sat −80 mV (k1) and +98 mV (k2) from vcm in `ota1_settle`, and a 10 mV step of
+    its CMFB reference moved it by 1.27 to 5.3 times the step in `ota_steps` (2026-12-21).** Cause:
+    both benches started by tying cmc to a replica of the CMFB equilibrium computed from the outputs
+    as they were, which left the outputs where the operating point had put them (0.56 V above vcm
+    at tt 27 °C one µs after the hold), and the SC CMFB, one update a cycle, then took more than ten
+    cycles to remove it. At ff 125 °C the output branches balance with cmc 29 mV above vbn, so while
+    cf2 is off the output CM ramps at about 30 mV/µs, and it was still 0.1–0.2 V above vcm at
+    cycle 3, where every step of both benches is read. With CMFB caps of 300 fF (scratch copy) the
+    ramp was the same and the CM at the step 117 mV above vcm, and longer CMFB switches (l = 0.5 µm)
+    left the ramp unchanged too, so the ramp is not leakage on cmc. Fix (partial): both benches hold the outputs at vcm and cmc at vbn for the
+    first 0.5 µs, and `ota1_settle` then updates the CMFB at the slot rate up to 50 µs, as in WAKE.
+    It gives 6.9 mV (k1) and 9.5 mV (k2) at the end of p2 at tt 27 °C, but 75 mV in both ranges at
+    ff 125 °C. `ota_steps` did not finish with the slot-rate updates and keeps the hold alone, with
+    OTA1's CM 193 mV above vcm at the step at ff 125 °C. Open.
+19. **The sampled ΔVBE error is 17.0 µV at ss −40 °C and 5.3 µV at ff 125 °C against the plan's 5 µV
+    (`core` bench, 2026-12-21; 0 at tt 27 °C).** Each p1d puts the bottom plates of Cfb and Cx
+    (4 Cu, at 0 V) on vbe0 in k2 with fb = 1, and vbe0 dips by 0.48 V (ss), 0.40 V (tt) and
+    0.35 V (ff), about twice the estimate of review R17. At ss −40 °C vbe1 is still 3.1 mV from its
+    settled value 3.5 µs before the gate opens and 15.1 µV off when it opens, while vbp moves by
+    1 µV, so the slow part is in the core and its sampling network, not in the bias line. Not fixed:
+    the core and the modulator's gates are outside this block. Open.
+20. **The bias start-up never released at ss −40 °C and 1.32 V (review R13).** Cause: the pull-up
+    Mu of the start-up detector (gate on vcm, 0.15/25 µm) carried 84 nA against I_u = 83 nA, so the
+    start-up node stayed at 0.31 V and kept pulling vbp. Fix: Mu is 0.15/200 µm, which leaves the
+    node at 6.6 mV or less at 1.32 V and −40 °C (about 0.28 I_u in Mu), and the start-up pulls vbpc
+    as well as vbp, because the new PMOS cascode in the loop (note 23) stays off while vbpc sits at
+    vdd. Eight 0.15/25 µm devices in series, as first drawn, stopped a bias run on "timestep too
+    small" at one of their inner nodes; one device of 200 µm, with KLU in the bench, ran every point. The `startup` bench runs the bias on the macro's own loads from a
+    zero state and from power-down (doc/notes/biascore.md, section 3).
+21. **vcm was 0.327 V at 32 µs after pd release at ss −40 °C against 0.423 V final (review R15).**
+    Cause: the 4 pF on vcm were charged by the I_u/2 branch alone, about 36 nA. Fix: the branch is a
+    replica, copied onto vcm by an NMOS follower that charges it with microamperes. The first follower
+    overshot by 65 mV at ss −40 °C (startup bench), because vcm followed the overshoot of I_u at
+    start-up and the follower sinks only I_u/2; a 0.3 pF capacitor on its gate and a weaker start-up
+    pull-down (two 0.15/4 µm in series instead of 0.15/1 µm) bring it to 0.3 mV there, and at most
+    80 mV at ff −40 °C, gone in about 10 µs.
+22. **Both OTAs' output common modes moved again once the first conversion started (wake, review
+    R16, note 10).** Cause, found in the wake waveforms at ss −40 °C: p1 kicks vcm up by 35 to 75 mV
+    and the follower brings it back at I_u/2, so vcm was still 13 mV high at the end of p1. cf1 ran
+    with p1, so both CMFB loops took a high reference in every running cycle but a clean one in WAKE.
+    Attempts, each a wake run at ss −40 °C (cm1 and cm2, against 10 mV): WAKE of 24 slots without
+    p1 and p2, 10.2 and 10.0 mV; 8 slots at the slot rate and then one cycle as in DONE, 46.5 and
+    17.5 mV; cf1 in the first half of slot 0, where vcm is quiet, 0.14 and 0.10 mV (kept); cf1 in
+    slot 8, 3.9 and 3.8 mV. With the bottom plates idle in WAKE, ΔVBE at busy was 27.7 µV from
+    settled at tt 125 °C; with p1d and p2d running in WAKE (p1 and p2 still not) it is 5 µV. The wake
+    bench now counts a first conversion that starts with any settle figure outside its row as lost,
+    and prints vcm's own error.
+23. **I_u rose from 73.0 to 83.1 nA from 1.08 to 1.32 V at ss −40 °C, and VBE0 by 2.85 mV (review
+    R18).** Cause: the drain of M2 and the drain of the mirror into the vbn diode followed the supply
+    (and the start-up of 20 fought the loop at 1.32 V). Fix: an NMOS cascode on vbnc over M2 and a
+    PMOS cascode on vbpc under the mirror: I_u now moves 0.9 % and one unit's VBE 0.40 mV there. An
+    NMOS cascode of 8/0.13 µm left M2 2 mV of VDS at ss −40 °C and the loop sat at 18 nA; 16/0.5 µm
+    leaves 73 mV. R1 went from 162 to 138 µm to bring I_u back to 155 nA at tt 27 °C.
+24. **OTA1's output common mode at ff 125 °C is 34.5 mV from settled at busy (wake), so wakeup and
+    wake_cm1_settled are missed there.** In slot 0 it rises over the DECIDE cycles to a point about
+    36 mV above where WAKE leaves it, closing about 0.6 of the gap each cycle; the gap is 2.0 mV at
+    tt 125 °C, 6.5 mV at ss 125 °C and 6.4 mV at ff −40 °C. This fits note 18: at ff 125 °C OTA1's
+    output CM ramps while cf2 is off, so its equilibrium depends on how often the CMFB updates, and
+    WAKE updates every two slots. Attempts, each a wake run at ff 125 °C: cf1 in slot 0, 34.5 mV
+    (kept, best); cf1 in slot 8, 50.3 mV; cf2 in the first half of slot 8 instead of with p2,
+    62.8 mV. OTA1 itself was not changed here. Open.
+25. **OTA1's output CM at ff 125 °C drifted up whenever its SC CMFB was not updating (notes 18 and
+    24).** Cause: gate tunnelling of the four 6.6u/12u sinks on the floating cmc node, 102 pA each
+    out of cmc, against about 20 pA into it from each PMOS junction of the CMFB transmission gates.
+    The `ota1_pm` operating point at ff 125 °C (2026-12-21) needed 273 pA through its 10 MΩ cmc
+    helper, which on the 150 fF of cc is 1.8 mV/µs of output CM between updates, so the equilibrium
+    depended on the update rate. The check of note 18 with 300 fF caps had read the ramp with cmc
+    held off its balance point, where the ramp is the sinks' imbalance and not leakage. Fix: each
+    sink is seven 1u/4u unit fingers, four on vbn and three on cmc (24 µm² of gate on cmc in place
+    of 317 µm²), and the CMFB switches are NMOS only (0.5 µm on vcm and the outputs, 0.2 µm on vbn
+    and cmc). `ota1_pm` then gives 8.4 pA out of cmc at ff 125 °C (2.1 pA tt, 0.68 pA ss), cmc
+    within 12 mV of vbn at the three corners, phase margin 108.7° to 119.4° and A0 80.3 dB (ff) to
+    88.9 dB (tt), 2 dB below the old sinks at tt and ff. In `ota_steps` at ff 125 °C the output CM
+    is 10 mV above vcm before the reference step (193 mV before) and all six rows are met. In
+    `ota1_settle` the output CM at the end of p2 is 1.8 mV from vcm at ff 125 °C (75 mV before) and
+    11.0 mV at tt 27 °C, and k2 settles to 1.2 µV at tt 27 °C (13.5 µV before). At tt
+    27 °C and ss −40 °C the same bench now starts with the output CM 0.2 V above vcm after its hold
+    and the cmfb1 response is −2.0 and −6.6 times the step, so cmfb1 fails there (section 3 of
+    doc/notes/ota1.md). Open. The `ota1_cmfb` bench, written to measure the drift between updates
+    directly, was dropped: it never reached its operating point (gmin and source stepping failed)
+    and gave no figure in 20 minutes at ff 125 °C, and `ota1_pm` gives the leakage into cmc.
+26. **ota1_boost_overshoot at ff 125 °C, attempt 5 (note 15).** On the sinks of note 25 the output
+    CM was 10 mV above vcm at the step and the overshoot 14.9 % (ota_steps, ff 125 °C,
+    2026-12-21). Fix: 200 fF MIM from each boost output (gb1, gb2) to vss, which moves the boost
+    loop's crossover below the folding node's pole. The overshoot is 3.5 % at ff 125 °C, 0.15 % at
+    tt 27 °C and none at ss −40 °C, settling in 0.30, 0.64 and 1.27 µs; the loop's GBW at ff fell
+    from 1470 to 1417 kHz. The bench's band search failed when the response never left the 5 %
+    band, so it now searches a band edge only if s1 goes past it.
+27. **With inserted errors the transistor conversion read 6.27 °C high at tt 27 °C while the model
+    moved by 0.07 °C (tb_err, 2026-12-21).** Cause: the bench put OTA1's 3 mV offset at the OTA's
+    input pin, outside its input chopper, where it is a signal and nothing cancels it; the model
+    chops the offset it measures, as it must for a pair mismatch. Fix: the inserted offset sits at
+    one gate of the input pair, inside the chopper, where a mismatch would be.
+28. **tb_err stopped on its first run on the drawn core: the unit and QB edits found no device.**
+    Cause: the extraction names its devices X0, X1 ... and writes some PMOS with drain and source
+    swapped. Fix: the edits find their device by its nets (u0, vbp, vdd; qb, qb, vss), not by its
+    instance name, and act on the first match only.
+29. **A bias that never started made the startup bench quit with an error, not a failed row**
+    (a planted start-up slip at ss −40 °C, 2026-12-21). Cause: the deck quit when the reference
+    current stayed under 1 nA. Fix: it then prints t_settle_us as the whole 59 µs window and
+    started = 0, so the row bias_startup fails on the figure.
+30. **The controller's switched rail fell to 0.947 V at ss −40 °C and 1.08 V (133 mV dip), and four
+    of five transistor runs ended with "timestep too small" at the same clock edge (rail bench,
+    2026-12-21).** Cause: the 2 pF reservoir held only part of the 1 to 1.6 pC that each clock edge
+    draws, and the rest came as a fast dip through the logic's own capacitance. Fix: 8 pF (two cu16)
+    on the rail. The same run then gave 1.0036 V (76 mV dip) and finished in one run; the project
+    row rail_min holds the rail at 0.97 V or more there. The bench also tries 0.1 and 0.05 ns
+    breakpoint spacings before it gives up (ten runs at most).
+31. **`ota_steps` with the controller's own start did not finish a run (2026-12-21).** A version
+    of the bench ran WAKE (24 slots, p1d and p2d, cf1 and cf2 alternating at the slot rate) and then
+    running cycles with cf1 in the first half of slot 0 and cf2 with p2, as `rtl/namib_core.sv`
+    does, and steps the CMFB references in cycles 5 and 14, so that a CM left moving by the start
+    is not read as the loops' response. Attempts, each at tt 27 °C: WAKE from time 0 with every
+    phase off during the hold, "timestep too small" at the release (0.505 µs; 0.03 ps at
+    ff 125 °C), because the plates float at the operating point; WAKE from 1 µs with p1, p1d and
+    cf1 on through the hold as before, and the WAKE trains as pulse sources with a pulse count,
+    no result after 21 minutes; the same with the WAKE trains gated off by a B source, as in
+    `ota1_settle`, no result after 13 minutes. The old start finished in 1.5 minutes at
+    ff 125 °C. Cause not found. The bench was put back to its hold start of note 26, which meets
+    the six rows at ff 125 °C and stops at tt 27 °C and ss −40 °C with OTA1's CM still falling from
+    the start, so the cmfb1 rows there stay unmeasured. Open.

@@ -22,7 +22,9 @@ loaded by `source` in the same session:
      equilibrium (as `benches/ota1_pm.sp`). Gain = |v(out)/v(pins)| at 10 mHz from a voltage
      injection at the OTA's pins. OTA2 is also run with its output held at ±0.2 V differential; the
      model gets its secant gain, 1/A_eff = 1/(2 A(0)) + 1/(4 A(+Y)) + 1/(4 A(−Y)). OTA1 at 0 only
-     (see failure 5). OTA1's virtual-ground offset (chop = 1) from the operating point.
+     (see failure 5). OTA1's virtual-ground offset (chop = 1) from the operating point, which the ac
+     analysis solves: each operating-point value is read through a B source equal to it times a 1 V ac
+     reference, so no separate `op` runs (a separate `op` doubled circuit 2's Newton iterations).
    - int1's arrays from `spice/modulator.sp` (cu12, cu2, cu2, cu16, cu16 a side, every unit its own
      instance): C = |Im I|/(2π·1 MHz) with 1 V AC across each.
 3. **Python:** the measured arrays become the model's cs, cfb_k1, cfb_k2, cint1_k1, cint1_k2 so that
@@ -40,7 +42,7 @@ this run's mean VBE0 and loop parameters: `y1_swing_max_v`, `y2_swing_max_v`, `s
 0.7 V, and all were within 2 LSB).
 
 A run exits 1, printing no figure, when ngspice exits non-zero or prints an error, when any of the
-six analyses is missing or reused a plot (a failed analysis leaves the previous plot current), when
+four analyses is missing or reused a plot (a failed analysis leaves the previous plot current), when
 the AC frequencies are not the expected ones, or when a result is implausible (dVBE outside
 20–120 mV, VBE0 outside 0.25–0.95 V, an OTA test output not at its level, a unit capacitor outside
 150–350 fF). Checked by hand with a broken OTA1 (pair source on an open node: exit 1, "OTA1 test not
@@ -102,10 +104,20 @@ one run. Under the 10 s budget with about 2× margin.
    ff 125 (77–80 vs 84.7 dB).
    Because the term of OTA1's gain is below one LSB at all three points, the model uses A1(0).
 6. **`singular matrix: check nodes xo2p.cmc` at ss −40 °C.** Cause: OTA2's CMFB node tied straight to
-   a B source (as `benches/ota2.sp` does) during gmin stepping. Fix: 10 MΩ to a clamped replica, as
+   a B source (as the OTA2 bench of the time did) during gmin stepping. Fix: 10 MΩ to a clamped replica, as
    for OTA1.
 7. **`ac lin 2 0.01 1e6` gave one point.** Fix: `ac dec 1 0.01 1e6`; the deck checks that
    frequency[0] = 10 mHz and frequency[8] = 1 MHz.
+8. **A model run took 8 to 13 s with every core busy, 960 runs a CI run.** Cause: circuit 2 solved
+   each operating point twice, once in `op` and again in the `ac` analysis that followed (1,183 and
+   963 Newton iterations each at tt 125 °C, with dynamic gmin stepping). Fix: no `op`; the values it
+   gave are read in the ac analysis through B sources (the operating-point value times a 1 V ac
+   reference). At tt 125 °C the run's iterations fell from 5,920 to 3,820 with every printed value
+   the same to the operating point's tolerance (yo1z 0.1 µV apart, gains 1e-6 apart), and
+   model_nominal at ff 125 °C read −1.28363 °C both ways (signoff sim, 2026-12-21). Tried and not
+   kept: source stepping in place of gmin stepping (`option gminsteps=0`), about half the
+   iterations of circuit 2, but at ss −40 °C OTA2's swing test settled at y2 = 0.27 V in place of
+   0.20 V and the run refused it.
 
 ## Open points and limits of this first cut
 

@@ -1,105 +1,179 @@
-# OTA1 — first-integrator OTA: design notes
+# OTA1: first-integrator OTA
 
-Block: `spice/ota1.sp` (`.subckt ota1 vdd vss inp inn outp outn vcm vbp vbn vbpc vbnc chop chopb cf1 cf1b cf2 cf2b`).
-Benches: `benches/ota1_pm.sp` (loop phase margin, A0, current), `benches/ota1_settle.sp`
-(one integrator step on the real OTA). Biases from `benches/lib/ideal_bias.inc` (I_u = 150 nA
-at every corner). All figures are from `signoff sim build/dev/ota1.toml <bench> --corner C`,
-schematic, no mismatch.
+## 1. Design
 
-## Circuit
+OTA1 (`spice/ota1.sp`) is a fully differential folded cascode with a PMOS input pair in weak
+inversion, NMOS sinks and regulated NMOS cascodes. Each sink is seven unit fingers (1u/4u, the
+vbn diode's size); four sit on vbn and three on the CMFB node cmc. One boost amplifier a side
+holds each folding node at `vref`, the output of a follower from vbnc that rises with temperature as
+the sinks' saturation voltage does, and 200 fF on each boost output compensates the boost loop. The input chopper sits before the pair and the output choppers
+sit at the low-impedance nodes (folding nodes and PMOS cascode sources), so the outputs do not jump
+when chop toggles. The common mode is held by a Choksi–Carley SC CMFB (cs = cc = 75 fF) on cf1/cf2
+with NMOS-only switches (section 6).
 
-- Fully differential folded cascode, PMOS input pair (W/L = 16, weak inversion, its own
-  n-well tied to the common source), tail 7 I_u = 1.05 µA, output branches 3.5 I_u = 0.525 µA
-  (half the tail: symmetric slewing, no cascode starved on a full step), NMOS sinks 1.05 µA a
-  side, all on the CMFB node.
-- NMOS cascodes regulated: one boost amplifier a side (PMOS pair, NMOS mirror, 75 nA) holds
-  each folding node at `vref` = vbnc − VGS of a follower (75 nA branch), 0.13 / 0.17 / 0.23 V at
-  ss / tt / ff, which rises with temperature as the sinks' saturation voltage does.
-- Input chopper: four transmission gates before the pair. Output choppers at the
-  low-impedance nodes: NMOS switches between the folding nodes and the NMOS cascode sources,
-  PMOS switches between the PMOS sources and the PMOS cascode sources. `chop = 1` is straight.
-- SC CMFB (Choksi–Carley): cc = cs = 75 fF MIM a side; on cf1 cs holds vcm − vbn, on cf2 it is
-  put across output − cmc. Equilibrium: out_cm − vcm = cmc − vbn; the sinks are sized so that
-  this is small.
-- Power-down: every branch has a PMOS at its top on vbp or vbpc (tail, both output branches,
-  vref branch, both boost tails).
+Every current is a multiple of the bias unit I_u. The following table gives the branches.
 
-## Figures
+| Branch | Current |
+|---|---|
+| tail | 7 I_u |
+| each output branch | 3.5 I_u |
+| each NMOS sink | 7 I_u |
+| fold reference | I_u/2 |
+| each boost amplifier | I_u/2 |
 
-| Figure | tt 27 °C 1.20 V | ss −40 °C 1.08 V | ff 125 °C 1.32 V | Target |
+I_u follows the real bias: 73 nA at ss −40 °C, about 150 nA at tt 27 °C and 411 nA at ff 125 °C,
+so the OTA draws 1.10, 2.43 and about 7 µA at those corners.
+
+## 2. Benches
+
+All benches run on the real bias (`spice/bias.sp`) at the corner, with the modulator's own
+capacitor arrays and gates (`spice/modulator.sp`). The following table lists them.
+
+| Bench | What it does |
+|---|---|
+| `ota1_pm` | int1 frozen in its integrating phase (fb = 1, both ranges), each copy with its own bias and core; loop broken at the OTA pins. pm_deg, gbw_khz, a0_db, i_ota1_ua |
+| `ota1_settle` | int1 with its own core sampled at slot timing, cycles with fb = 0, 1, 0, 1; the fb = 1 step of cycle 3 is read at the end of p2 (9.3 µs) and at 8 µs against its value 30 µs on. settle_err_uv, cm_err_mv, and vbe0 at the end of p2 against its held value |
+| `ota_steps` | int1 and int2 at slot timing after a 0.5 µs hold; boost-loop step (20 nA into vref in the p2 of cycle 3) and a 10 mV step of each CMFB reference (cycles 4 and 12). OTA1's CM and cmc − vbn are printed for cycles 0 to 3 |
+
+Both transient benches hold the outputs at vcm and cmc at vbn for the first 0.5 µs. `ota1_settle`
+then runs the CMFB phases at the slot rate up to 50 µs, as WAKE does, and one update a cycle from
+there. Without this the output common mode was still far from its equilibrium at cycle 3, where
+the steps are read (section 6). `ota_steps` starts from its hold alone, with one CMFB update a cycle; a version with the
+controller's WAKE before the steps did not finish a run (doc/design-notes.md, note 31).
+
+## 3. Figures
+
+The following figures are from `signoff sim` of 2026-12-21 on the schematic, without mismatch,
+at tt 27 °C, ss −40 °C and ff 125 °C, with the sinks, CMFB switches and boost capacitors of
+sections 1 and 6. The gain is about 2 dB lower than with the old 12u sinks at tt and ff, where
+those ran with the output CM 31 mV above vcm at ff.
+
+| Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| pm_deg (worse range) | 88.9° | 88.4° | 88.8° | ≥ 60° |
-| pm_k1_deg / pm_k2_deg | 88.9 / 88.9° | 88.5 / 88.4° | 88.9 / 88.8° | ≥ 60° |
-| gbw_khz, loop unity gain (worse range, k2) | 410 | 513 | 312 | — |
-| a0_db, OTA at its quiescent point | 87.8 | 87.8 | 82.6 | ≥ 80 dB |
-| A0 at ±0.175 V a side (±0.35 V diff.) | 86.7 | 86.8 | 74.7 | (see below) |
-| i_ota1_ua | 2.35 | 2.33 | 2.36 | about 2.0 µA |
-| output CM − vcm (op) | +1.1 mV | −12.4 mV | +13.6 mV | — |
-| settle_err_uv, 0.3 V diff. step, 8 µs after the edge (worse range) | 0.1 | 0.1 | 0.9 | ≤ 5 µV |
-| settling error 6 µs after the edge (k2) | 7.9 µV | 0.6 µV | 79.5 µV | — |
-| cm_err_mv at 8 µs | +1.0 | −12.8 | +12.5 | — |
-| power-down current (bias pins at pd levels, controls low) | — | — | 10 nA | analog total ≤ 0.3 µA |
-| chop toggle with the output held at −0.3 V: step / peak | 0.8 µV / 15 µV | 0.8 µV / 34 µV | 1.7 µV / 23 µV | no jump |
-| start-up from zero, CMFB toggled each slot: CM − vcm at 20 / 40 µs (final: +2 / −12 / +16 mV) | +30 / +2 mV | +34 / −12 mV | +33 / +17 mV | ≤ 10 mV from final by end of WAKE |
+| ota1_pm.pm_deg (worse range, k2) | 110.2° | 119.4° | 108.7° | ≥ 60° |
+| ota1_pm.gbw_khz | 713 | 483 | 1417 | |
+| ota1_pm.a0_db | 88.9 | 87.3 | 80.3 | ≥ 80 dB |
+| ota1_pm.i_ota1_ua | 2.43 | 1.10 | 6.88 | |
 
-Figures below ~1 µV of `settle_err_uv` are at the simulator's floor (reltol 1e-6; identical to
-0.1 µV with 1e-5). Settling is a single pole (τ ≈ 0.4 µs tt, 0.5 µs ff) after ~3 µs of slewing.
-The A0-at-swing, power-down, chop-toggle and start-up rows come from scratch decks under
-`build/dev/scratch/` (not committed); the pm and settle rows from the two committed benches.
+The following `ota_steps` figures were taken with the start-up hold of section 2 and one CMFB
+update a cycle from 0.5 µs.
 
-### Headroom at ss −40 °C, 1.08 V (operating point, V_DS vs the model's V_DSsat)
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| ota1_boost_overshoot_pct | 0.15 | 0 | 3.54 | ≤ 10 % |
+| ota1_boost_settle_us | 0.64 | 1.27 | 0.30 | ≤ 2 µs |
+| OTA1 output CM − vcm before the CMFB step | +43.2 mV | +90.7 mV | +10.0 mV | |
+| cmfb1 response after 8 cycles (fraction of the step) | −2.03 | −6.60 | 1.58 | |
+| cmfb1_overshoot_pct | **206** | **659** | 0 | ≤ 10 % |
+| cmfb1_settle_us | 138 | 163 | 138 | ≤ 250 µs |
+| cmfb2_overshoot_pct | 0.02 | 0 | 0 | ≤ 10 % |
+| cmfb2_settle_us | 138 | 138 | 138 | ≤ 250 µs |
 
-| Device | V_DS | V_DSsat | Margin |
+At tt and ss the bench exits with an error, because OTA1's CM moved against its reference step, so
+a sign-off run reports the six rows there as not measured. OTA1's output CM at slot 8 of cycles 0
+to 3 was 642, 607, 542 and 490 mV at tt 27 °C (vcm 416 mV) and 655, 645, 595 and 543 mV at ss
+−40 °C (vcm 406 mV), with cmc within 12 mV of vbn, so the CM is still falling from a start-up
+excursion when the reference steps. Where that excursion comes from is not traced.
+
+The following `ota1_settle` figures are from the bench of section 2 on the present circuit
+(2026-12-21). Its start-up runs the CMFB at the slot rate up to 50 µs.
+
+| Figure | tt k1 | tt k2 | ss k1 | ss k2 | ff k1 | ff k2 |
+|---|---|---|---|---|---|---|
+| step (fb = 1, cycle 3), mV | −71.2 | −112.3 | −112.5 | −144.2 | −10.3 | −65.7 |
+| error at the end of p2 (9.3 µs), µV | 0.01 | 1.2 | **215** | **2567** | 0.2 | 0 |
+| error at 8 µs, µV | 0 | 6.3 | 527 | 5985 | 0.2 | 0 |
+| output CM − vcm at the end of p2, mV | 8.3 | 11.0 | 18.0 | 28.7 | 1.6 | 1.8 |
+| vbe0 at the end of p2 − held value, µV | 0 | −0.2 | 4.2 | 59.6 | 0 | 0 |
+
+The following figures were taken with the old 12u sinks and transmission-gate CMFB switches.
+
+| Figure | tt k1 | tt k2 | ss k1 | ss k2 | ff k1 | ff k2 |
+|---|---|---|---|---|---|---|
+| step (fb = 1, cycle 3), mV | −71.2 | −112.3 | −112.8 | −144.4 | −10.3 | −65.7 |
+| error at the end of p2 (9.3 µs), µV | 1.1 | 13.5 | **389** | **3272** | 1.4 | 0.5 |
+| error at 8 µs, µV | 4.0 | 37.4 | 836 | 6589 | 1.2 | 1.4 |
+| output CM − vcm at the end of p2, mV | 6.9 | 9.5 | −11.1 | −1.9 | 74.8 | 74.7 |
+| vbe0 at the end of p2 − held value, µV | −0.1 | −2.2 | −1.4 | −58.3 | 0.1 | 0.2 |
+
+At 125 °C the fb = 1 step of k1 is small because k1 is not the range in use there.
+
+## 4. Settle budget
+
+The plan gives int1 5 µV at the end of p2, when int2 and the CIFF caps stop sampling it. The static
+error of finite gain is not part of it. It acts as a leak of about (1 + (Cs + Cfb + Cp)/Cint1)/A0
+per cycle, 2.4·10⁻⁴ at 80 dB, which the loop shapes and the model carries with the measured gain.
+
+The figures in the rest of this section were taken with the old 12u sinks. k2 missed the budget
+at tt 27 °C with 13.5 µV on a 112 mV step, and both ranges miss it by far at
+ss −40 °C (389 µV and 3.3 mV). The core is not the cause: vbe0 is within 2.2 µV (tt) and 58 µV (ss)
+of its held value at that instant, worth about a quarter of that at the output (Cs against
+Cfb + Cx, over Cint1 of 32 Cu). Between 8 µs and 9.3 µs the error falls with a time constant of
+1.3 µs (tt, k2) and 1.7–1.9 µs (ss), far slower than the 0.3–0.5 µs of the loop that `ota1_pm`
+gives, so a slow mode of int1 is left after the main settling, and it grows as the supply and the
+temperature fall. Its origin is not traced yet. The modulator's 0.3/0.6 µm gates at the virtual
+ground and in the k2 half of Cint1 sit near threshold at vcm and ss 1.08 V, as the sampling gates
+did in doc/design-notes.md, note 11; a run with 1/2 µm gates there stopped on its operating point
+at ss −40 °C and gave no figure.
+
+Part of the budget can be recomputed. A settling error that is the same fraction of every charge
+packet of p2 scales the ΔVBE and the VBE0 charge alike and drops out of X, as the gain leak does, so
+only the part of the error that changes with the packet (k1 against k2, fb = 0 against fb = 1, the
+size of the step) belongs against 5 µV. At tt 27 °C the k2 error is 1.2·10⁻⁴ of its step and the
+k1 error 1.6·10⁻⁵ of its own; at ss −40 °C they are 2.3·10⁻² and 3.4·10⁻³. How the fraction
+changes with the step has not been measured, so the 5 µV budget stands and both figures are open.
+
+## 5. Gain on the real bias
+
+On the real bias at ss −40 °C the output branches' PMOS sources had only 0.09 V of V_SD, because
+the 1u/0.5u PMOS cascode needs a large VSG at 3.5 I_u while the vbpc diode's VSG falls with I_u.
+The gain was 74.4 dB. The cascodes are now 4u/0.5u (W/L = 8), which gives the sources 0.12 V at
+ss −40 °C and 0.49 V at ff 125 °C, and the gain is 87.6 dB at ss −40 °C and 91.0 dB at tt 27 °C.
+In operation int1 swings about ±0.08 V a side, so at ff 125 °C the cascode keeps about 0.2 V at
+the top of the swing.
+
+## 6. Output common mode
+
+In the first runs of `ota1_settle` the output CM sat −80 mV (k1) and +98 mV (k2) from vcm at the end
+of p2 at tt 27 °C, and a 10 mV step of the CMFB reference moved the output CM by 1.27 to 5.3 times
+the step in `ota_steps`. Both came from the benches' start. The old hold tied cmc to a replica of
+the CMFB equilibrium computed from the outputs as they were, which left the output CM where the
+operating point put it, 0.56 V above vcm at tt 27 °C one µs after the hold. The SC CMFB at one
+update a cycle took more than ten cycles to remove it, and every step is read at cycle 3 or 4.
+
+The SC CMFB fixes only the charge on cc at each cf2. Between updates cmc floats, and any current
+into it moves the output CM by I/(2 cc), with the CM loop holding cmc itself where the sinks balance
+the output branches. The equilibrium then sits where one update a cycle removes what the leakage
+added, so it depends on the update rate. At ff 125 °C the old sinks (four 6.6u/12u devices on cmc,
+317 µm² of gate) drew 102 pA of gate tunnelling current each out of cmc, and the PMOS halves of the
+CMFB transmission gates put about 20 pA per junction back in. The `ota1_pm` operating point needed
+273 pA through its 10 MΩ helper, worth 1.8 mV/µs of output CM, or 30 to 45 mV over the 15.6 µs
+between two cf2 phases. The earlier check with 300 fF caps had read the ramp with cmc held away
+from its balance point, where the ramp is the sinks' imbalance and not leakage.
+
+Two changes remove the leakage. The sinks are now unit fingers at the unit's L (4 µm), four on vbn
+and three on cmc a side, which leaves 24 µm² of gate on cmc and also brings the balance point to
+vbn at every corner, so the output CM at equilibrium is within 12 mV of vcm. The CMFB switches are
+NMOS only, as in OTA2, 0.5 µm wide on vcm and the outputs (0.42 to 0.58 V) so that they conduct at
+ss 1.08 V, and 0.2 µm on vbn and cmc. The following table gives the operating point in `ota1_pm`
+(2026-12-21).
+
+| Figure | tt 27 °C | ss −40 °C | ff 125 °C |
 |---|---|---|---|
-| tail (xmt) | 0.236 V | 0.120 V | 116 mV |
-| NMOS sinks (xmn*) | 0.123 V | 0.105 V | 18 mV (tight; the boost keeps it fixed) |
-| NMOS cascode, quiescent / at the low swing end (out = 0.263 V) | 0.314 / 0.14 V | 0.087 V | 227 / 53 mV |
-| PMOS source (xmp*) | 0.175 V | 0.121 V | 54 mV |
-| PMOS cascode at the high swing end (out = 0.613 V) | ~0.29 V | 0.105 V | ~190 mV |
-| input pair | 0.72 V | 0.084 V | wide |
+| ota1_pm.i_cmc_leak_pa (before) | | | 273 |
+| ota1_pm.i_cmc_leak_pa | 2.1 | 0.68 | 8.4 |
+| cmc − vbn, mV | 6.6 | 12.4 | −1.6 |
+| ota1_pm.ocm1_mv | 6.6 | 12.4 | −1.5 |
 
-At ff 125 °C the NMOS stack is the limit: the sinks need ~4 U_T = 0.14 V and the folding node
-sits at 0.21 V, so at the low swing end (out = 0.29 V) the cascode has 0.08 V against 0.145 V of
-V_DSsat and A0 drops to 74.7 dB. At tt and ss A0 stays above 86 dB over the whole ±0.175 V swing.
+## 7. Open points
 
-## Failures met, with cause and fix
-
-1. **Output common mode 28 mV low, 1.6 µA instead of 1.8 µA** (first cut, half the sink on
-   the CMFB). Cause: multi-finger mirrors (ng=2, 3 µm fingers) against the 1 µm unit, and the
-   CMFB reference vbn does not match the sink's VGS at its own V_DS. Fix: every mirror is made
-   of fingers of the unit's width (ng = number of units); the whole sink is under the CMFB; the
-   sink W is trimmed so that out_cm − vcm stays within ±14 mV over the corners.
-2. **ff bench collapse (output CM −400 mV) in the phase-margin bench.** Cause: 1 GΩ/10 GΩ
-   bias resistors in the bench carried 0.1–1 nA of junction leakage at 125 °C. Fix: 10 MΩ on
-   the CMFB replica, 100 MΩ to a VCVS copy of the output for the DC loop.
-3. **a0_db = 54.7 dB with plain cascodes.** Two causes: (a) the bench's 100 MΩ DC-feedback
-   resistor across Cint1 loaded the output (fixed: it now hangs from a VCVS copy of the
-   output); (b) with 0.45 V of output common mode the sink and NMOS cascode each get
-   0.12–0.3 V, where the kit's lv NMOS gives gm/gds of 20–60 even at L = 16 µm
-   (V_A ≈ 1.5–3 V, simulated at tt and ff). Fix: regulated NMOS cascodes with a PMOS-input boost
-   amplifier a side and a PTAT-like fold reference; 87.8 dB at tt.
-4. **A0 78.5 dB at ff after the boost.** Cause: output conductance at 125 °C from the drain
-   junctions on the output (wide PMOS cascode, CMFB switches: removing the CMFB switches alone
-   raised A0 by 27 %). Fix: PMOS cascode 1u/0.5u, CMFB switches 0.2 µm wide, PMOS sources L = 8 µm,
-   sinks L = 12 µm: 82.6 dB at ff.
-5. **Settling at ff 125 °C: 10–17 µV at 8 µs with a 6 I_u tail (2.0 µA).** Cause: with the
-   ideal bias I_u stays 150 nA at 125 °C, while gm = I/(n·U_T) falls with T: loop unity gain
-   266 kHz, τ ≈ 0.6 µs. Fix: tail 7 I_u and branches 3.5 I_u (2.35 µA): 0.9 µV. (With the
-   6-unit design, I_u = 175 nA gave 1.2 µV and 200 nA 0.6 µV at ff, so a PTAT I_u from the real
-   bias would also close it.) Smaller CMFB capacitors took off ~0.1 pF a side on the way.
-6. **Settle bench at ff found a spurious operating point** (outputs at vdd, cmc and vbn above
-   vdd). Cause: the unbounded VCVS replica of the CMFB equilibrium in the bench forms a loop
-   with forward-biased switch junctions. Fix: replica clamped to 0–0.6 V and `.nodeset` at the
-   intended bias; the bench's step check (|step| ≥ 250 mV) caught it and printed FAIL.
-7. **CMFB start-up from zero took ~40 µs** to come within 10 mV with cs = cc/2. Fix: cs = cc
-   (the error halves every cf1/cf2 cycle): within 10 mV of final after about 25 µs at the slot rate (interpolated between the 20 µs and 40 µs samples).
-
-## Open points for the lead
-
-- Current 2.35 µA against the 2.0 µA budget (see failure 5). Going back to a 6-unit tail gives
-  2.0 µA and fails the 5 µV settling at ff with the ideal 150 nA bias (10 µV).
-- A0 at the low end of the int1 swing at ff 125 °C is 74.7 dB (quiescent 82.6 dB).
-- The benches reach the CMFB node through the inner net `x1.cmc` / `x2.cmc`; an extracted or
-  renamed OTA must keep that net name.
-- Both chop states give the same figures (checked with chop = 0 in a scratch copy); the benches
-  use chop = 1.
+- `ota_steps` fails cmfb1 at tt 27 °C and ss −40 °C (section 3): OTA1's output CM starts 0.2 V
+  above vcm after the hold and is still falling at the step. It passed there with the old sinks
+  and switches. `ota1_settle`, which starts with slot-rate updates, holds the CM within 11 mV of
+  vcm at tt 27 °C. The bench now starts with the controller's WAKE and has not
+  finished a run in that form (doc/design-notes.md, note 31).
+- int1 settles to 2.6 mV (k2) and 215 µV (k1) at ss −40 °C at the end of p2 against 5 µV
+  (section 4). At tt 27 °C k2 now settles to 1.2 µV.
+- The output CM at ss −40 °C is 28.7 mV (k2) above vcm at the end of p2 in `ota1_settle`.
+- The benches reach the CMFB node through the inner net `cmc` and the fold reference through
+  `vref`; an extracted or renamed OTA must keep those names.

@@ -1,9 +1,8 @@
 # OTA2 and comparator: design notes
 
 Blocks: `spice/ota2.sp` (second-integrator OTA), `spice/cmp.sp` (loop comparator).
-Benches: `benches/ota2.sp`, `benches/cmp.sp`, both with `benches/lib/ideal_bias.inc`.
-Run: `signoff sim build/dev/ota2cmp.toml ota2|cmp --corner tt|ss|ff` (private configuration,
-name `dev-ota2cmp`, one `[[cell]]` and one `[[bench]]` each).
+Benches: `benches/ota2_pm.sp`, `benches/ota2_settle.sp`, `benches/ota_steps.sp` (real bias) and
+`benches/cmp.sp` (ideal bias).
 
 ## OTA2
 
@@ -14,29 +13,31 @@ Switched-capacitor CMFB: sense caps 96 fF from each output to cmc, refresh caps 
 (vcm, vbn) on cf1 and put across (output, cmc) on cf2; NMOS-only switches. In steady state
 cmc − Vocm = vbn − vcm. 0.43 µA at tt.
 
-Bench: x1 — loop of the integrating phase (Cint 4 Cu from each output to the opposite input, Cin
-2 Cu to vcm, 0.5 pF load), voltage injection at the OTA inputs, 10 GΩ across Cint for the DC point;
-its CMFB is held by the DC equivalent of the SC loop (a B source on the internal node x1.cmc), which
-is the only way to give a capacitive CM loop an operating point for `.ac`. x4 — the same loop with
-the output held at +0.35 V differential (int2's full swing) by DC sources in series with the 10 GΩ.
-x2 — the integrator switched at the 16-slot timing with the real SC CMFB (cf1 = p1, cf2 = p2):
-reset for two cycles, a 0.2 V differential step sampled in cycle 4 and transferred in its p2,
-which is held to 160 µs; the settled line is fitted on 130–159.5 µs (linear: the CM walks slowly
-during that artificial hold, the CMFB getting no refresh) and the error read 8 µs after the p2 edge.
-x3 — power-down (vbp = vdd, vbn = vss, every control low).
+Benches (all on the real bias, `spice/bias.sp`, with the modulator's 1 Cu input caps, 4 Cu
+integrating caps and gates): `ota2_pm` freezes int2 in its integrating phase (p1, cf1) and breaks
+the loop at the OTA pins, with a second copy held at 0.2 V differential (int2's full swing) for
+a0_swing_db; `ota2_settle` switches int2 at slot timing with its own SC CMFB and reads a 0.2 V
+input step 8 µs after the p2 edge against a line fitted on the held settled value, and gives the
+power-down current of a second copy; `ota_steps` steps the CMFB reference by 10 mV.
 
-| Figure | tt 1.20 V 27 °C | ss 1.08 V −40 °C | ff 1.32 V 125 °C | Target |
+The following figures are from `signoff sim` of 2026-12-21 on the schematic, without mismatch.
+
+| Figure | tt 1.20 V 27 °C | ss 1.08 V −40 °C | ff 1.32 V 125 °C | Limit |
 |---|---|---|---|---|
-| a0_db (outputs at CM) | 53.0 | 51.9 | 49.8 | ≥ 40 dB |
-| a0_swing_db (outputs ±0.175 V about CM) | 52.8 | 50.8 | **39.4** | (≥ 40 dB) |
-| ugf_khz (open loop, integrator load) | 670 | 802 | 529 | — |
-| fc_khz (loop gain crossover, integrating phase) | 460 | 549 | 364 | — |
-| pm_deg | 104 | 103 | 105 | — |
-| settle_err_rel at p2 edge + 8 µs (0.1 V step) | 1.7e-7 | 1.0e-7 | 1.9e-5 | ≤ 1e-3 |
-| gain_err_rel of the step (vs 0.2 V·Cin/Cint) | 1.35 % | 1.34 % | 2.77 % | — (info) |
-| cm_err_mv (output CM − vcm, in operation) | +5.2 | +7.0 | −4.2 | — (≈ 0) |
-| i_ota2_ua | 0.430 | 0.429 | 0.429 | ≈ 0.4 |
-| i_pd_na (power-down) | 0.002 | 0.000 | 1.03 | small |
+| ota2_pm.pm_deg | 126.2° | 123.5° | 142.4° | ≥ 60° |
+| ota2_pm.gbw_khz (loop crossover) | 2007 | 1079 | 5351 | |
+| ota2_pm.a0_db | 52.5 | 47.4 | 48.4 | ≥ 40 dB |
+| ota2_pm.a0_swing_db (0.2 V differential) | 51.8 | 47.1 | **38.8** | (≥ 40 dB) |
+| ota2_pm.i_ota2_ua | 0.445 | 0.203 | 1.29 | |
+| ota2_settle.step_mv (0.2 V × 1 Cu / 4 Cu) | −49.5 | | | |
+| ota2_settle.settle_err_rel at 8 µs | 7.0e-8 | | | ≤ 1e-3 |
+| ota2_settle.cm_err_mv | +5.7 | | | |
+| ota2_settle.i_pd_na | 0.002 | | | |
+| ota_steps.cmfb2_overshoot_pct | 0.41 | 0.27 | 0 | ≤ 10 % |
+| ota_steps.cmfb2_settle_us | 113 | 113 | 138 | ≤ 250 µs |
+
+The phase margin is above 90° because the on-resistance of the input gates puts a zero in the
+feedback factor near the crossover. The settle bench was run at tt only.
 
 Start-up of the CM from a zero state (scratch run, not a bench: CMFB phases toggling once per slot
 as in WAKE, integrator in reset, everything from 0 V with `uic`): the output CM is within 10 mV of
@@ -82,7 +83,9 @@ Not met / open:
 PMOS-input StrongARM (inputs at 0.35–0.55 V: an NMOS pair would be sub-threshold at ss −40 °C),
 tail w=1u l=0.5u, input pair w=2u l=0.2u, latch nodes precharged to vss while clk is low; two
 identical clk-gated NAND2s on the latch outputs; NAND SR latch; rst pulls both latch outputs low
-and, through rstb, forces qb = 1 → q = 0.
+and, through rstb, forces qb = 1 → q = 0. The PMOS pair sees Vsg = vdd − Vcm ≥ 0.53 V at 1.08 V.
+No static current flows, because in precharge the tail is off and every latch node is at vss, and
+the clk gating adds no standby leakage (each NAND2 output is high with two off NMOS in series).
 
 Bench: clk high in slot 15 of every 25 µs cycle; inputs through 0.5 pF (10 MΩ to the source for DC,
 so each input floats during a decision); eight decisions: CM 0.45/0.35/0.35/0.45/0.45/0.55/0.55/0.45 V
