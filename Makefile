@@ -1,4 +1,6 @@
-# namib-sense: designer targets. Every simulation goes through the project's sign-off tool (signoff sim).
+# =============================================================================
+# Makefile  designer targets of namib-sense
+# =============================================================================
 CORNER ?= tt
 TEMP   ?= 27
 CONFIG := signoff/namib.toml
@@ -7,14 +9,17 @@ RTL    := rtl/namib_ctrl.sv rtl/namib_aon.sv rtl/namib_core.sv rtl/namib_icg.sv
 
 .PHONY: tb wake model iact ipd resolution ota1_pm sim test rtl-test pytest ctrl ctrl-check constants signoff layout pex
 
-# the whole macro, controller co-simulated: one decision and one 162-cycle conversion
+# ---- simulation --------------------------------------------------------------
+# every simulation goes through signoff sim
+
+# whole macro, controller co-simulated
 tb:
 	signoff sim $(CONFIG) tb --corner $(CORNER) --at temp=$(TEMP)
 
 wake iact ipd resolution ota1_pm:
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --at temp=$(TEMP)
 
-# TEMP=a:b:c prints the model's error curve over a..c in steps of b
+# TEMP=a:b:c gives the model's error curve from a to c in steps of b
 model:
 	$(PYTHON) benches/model_curve.py --corner $(CORNER) --temp $(TEMP)
 
@@ -22,20 +27,22 @@ model:
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --at temp=$(TEMP)
 
-# the controller: synthesis to sg13g2_stdcell and its transistor netlist (spice/namib_ctrl.sp, generated)
+# ---- controller --------------------------------------------------------------
+# synthesis to sg13g2_stdcell and the generated spice/namib_ctrl.sp
 ctrl:
 	yosys -q -c flow/synth.tcl > build/ctrl-synth.log 2>&1 || (tail -20 build/ctrl-synth.log; exit 1)
 	$(PYTHON) flow/ctrl2spice.py
 	cp build/ctrl/namib_ctrl.sp spice/namib_ctrl.sp
 
-# the committed transistor netlist must be what the RTL synthesises to
+# committed netlist against the RTL
 ctrl-check:
 	mkdir -p build
 	yosys -q -c flow/synth.tcl > build/ctrl-synth.log 2>&1 || (tail -20 build/ctrl-synth.log; exit 1)
 	$(PYTHON) flow/ctrl2spice.py
 	diff -q build/ctrl/namib_ctrl.sp spice/namib_ctrl.sp
 
-# decoder constants, fitted on the nominal typical model (writes model/namib/constants.json)
+# ---- model and tests ---------------------------------------------------------
+# decoder constants, written to model/namib/constants.json
 constants:
 	$(PYTHON) model/fit_constants.py
 
@@ -50,12 +57,13 @@ pytest:
 # what .ci/run calls
 test: pytest rtl-test ctrl-check layout signoff
 
-# the drawn core alone (DRC, LVS, extraction, its own row and layout fault), then the whole macro
+# drawn core, then the whole macro
 signoff:
 	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
-# the drawn core: GDS from the klayout.db script, then the kit's two DRC decks on one thread
+# ---- drawn core --------------------------------------------------------------
+# GDS from the klayout.db script, then the kit's two DRC decks on one thread
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 DRC_DECKS   := $(KIT_KLAYOUT)/tech/drc
 LAYOUT_DIR  := build/layout
@@ -64,7 +72,7 @@ $(LAYOUT_DIR)/core.gds: layout/core.py
 	mkdir -p $(LAYOUT_DIR)
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/core.py -rd out=$@
 
-# Magic's extraction through signoff, with the schematic's selft = 0 put back on the npn13G2
+# Magic's netlist gives the npn13G2 no selft, so the schematic's selft = 0 is put back.
 $(LAYOUT_DIR)/core_pex.spice: $(LAYOUT_DIR)/core.gds spice/core.sp layout/pex_selft.py
 	signoff extract signoff/core.toml core -j 1 -D own_extraction= --to $(LAYOUT_DIR)/magic
 	$(PYTHON) layout/pex_selft.py $(LAYOUT_DIR)/magic/core.spice $@
@@ -79,7 +87,7 @@ layout: $(LAYOUT_DIR)/core.gds $(LAYOUT_DIR)/core_pex.spice
 	    -rd run_mode=flat -rd thr=1 > $(LAYOUT_DIR)/drc_extra.out 2>&1
 	$(PYTHON) layout/drc_count.py $(LAYOUT_DIR)/drc_main.lyrdb $(LAYOUT_DIR)/drc_extra.lyrdb
 
-# tb and the model bench on the extracted core; needs the core's layout and extracted keys in $(CONFIG)
+# tb and model on the extracted core, named by the extracted key in $(CONFIG)
 pex: layout
 	@grep -q '^extracted *= *"$(LAYOUT_DIR)/core_pex.spice"' $(CONFIG) || \
 	    { echo "make pex: $(CONFIG) gives the core no extracted netlist, so the schematic would be simulated"; exit 1; }

@@ -1,7 +1,6 @@
-// namib_aon: the always-on part of namib_ctrl, on the logic supply vddd.
-// pd synchroniser (the second flop on the falling edge, so the gated core clock starts clean),
-// the core's clock gate, and the output isolation (outputs and complements held low while pda is high).
-// pda = pd OR synchronised pd: it rises at once, even with the clock stopped (review R2).
+// =============================================================================
+// namib_aon.sv  always-on synchroniser, clock gate and isolation
+// =============================================================================
 
 `timescale 1ns/1ps
 
@@ -19,6 +18,9 @@ module namib_aon (
     output logic [15:0] res_t,
     output logic        busy
 );
+    // ---- pd synchroniser ----------------------------------------------------
+    // The second flop runs on the falling edge, so the gated core clock starts clean. pda rises
+    // with pd at once, even with the clock stopped.
     logic pd_n, sync1, sync2;
     assign pd_n = ~pd;
     always_ff @(posedge clk or negedge pd_n)
@@ -28,8 +30,11 @@ module namib_aon (
     assign rst_core_n = pd_n & sync2;
     assign pda = ~rst_core_n;
 
+    // ---- core clock gate ----------------------------------------------------
     namib_icg u_icg (.clk(clk), .en(rst_core_n), .gclk(gclk));
 
+    // ---- output isolation ---------------------------------------------------
+    // outputs and complements low while pda is high
     assign o_t   = core_o & {22{rst_core_n}};
     assign o_c   = ~core_o[20:0] & {21{rst_core_n}};
     assign res_t = core_res & {16{rst_core_n}};

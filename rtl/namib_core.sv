@@ -1,5 +1,6 @@
-// namib_core: state machine, sequences, accumulator and registered outputs of namib_ctrl.
-// It sits on the switched logic rail; see namib_ctrl.sv for timing, states and sequences.
+// =============================================================================
+// namib_core.sv  states, sequences and accumulator of namib_ctrl
+// =============================================================================
 
 `timescale 1ns/1ps
 
@@ -16,21 +17,21 @@ module namib_core #(
     output logic        busy_o
 );
     localparam logic [2:0] OFF = 3'd0, WAKE = 3'd1, DECIDE = 3'd2, CONVERT = 3'd3, DONE = 3'd4;
-    logic [2:0] st, st_n;       // codes 5..7 are unused and go to OFF
+    logic [2:0] st, st_n;        // codes 5 to 7 go to OFF
     logic [3:0] sl, sl_n;        // slot in the cycle
     logic [7:0] cyc, cyc_n;      // cycle in the state (WAKE: slot count)
     logic [3:0] ptr, ptr_n;      // DEM pointer
-    logic       fb_r, fb_n;      // the one registered comparator bit
+    logic       fb_r, fb_n;      // registered comparator bit
     logic       ksel_r, ksel_n;
-    logic [7:0] acc1;            // first accumulator: sum of fb
-    logic [13:0] acc2;           // second accumulator: D = sum of (N-n+1) fb_n
+    logic [7:0] acc1;            // sum of fb
+    logic [13:0] acc2;           // D, sum of (N-n+1) fb_n
     logic [13:0] data_r;
     logic       krange_r, valid_r;
     logic       cyc_end;
 
     assign cyc_end = (sl == 4'd15);
 
-    // next state, slot and cycle
+    // ---- next state, slot and cycle -----------------------------------------
     always_comb begin
         st_n = st; sl_n = sl + 4'd1; cyc_n = cyc;
         case (st)
@@ -52,7 +53,9 @@ module namib_core #(
         endcase
     end
 
-    // DEM pointer for the next cycle: upward for the first half, mirrored for the second
+    // ---- DEM pointer --------------------------------------------------------
+    // Upward for the first half of CONVERT and mirrored for the second, so that every pointer
+    // value carries the same weight.
     always_comb begin
         ptr_n = ptr;
         if (st_n != st) ptr_n = 4'd0;
@@ -64,8 +67,9 @@ module namib_core #(
         end
     end
 
-    // fb for the next cycle: forced in DECIDE (1,0,1,1: 48 Cu dVBE - 6 Cu VBE0 over 4 cycles),
-    // 0 in the first CONVERT cycle (the comparator was just reset), else the comparator's bit.
+    // ---- feedback bit and range ---------------------------------------------
+    // fb is forced to 1, 0, 1, 1 in DECIDE, and is 0 in the first CONVERT cycle because the
+    // comparator was just reset. The same registered bit drives the DAC and enters D.
     always_comb begin
         fb_n = fb_r;
         if (cyc_end || st_n != st) begin
@@ -77,10 +81,11 @@ module namib_core #(
 
     always_comb begin
         ksel_n = ksel_r;
-        if (st == DECIDE && st_n == CONVERT) ksel_n = bs;   // y1 > 0: 8 dVBE > VBE0, choose k2
+        if (st == DECIDE && st_n == CONVERT) ksel_n = bs;   // y1 > 0 selects k2
         else if (st_n == DECIDE || st_n == WAKE || st_n == OFF) ksel_n = 1'b0;
     end
 
+    // ---- state and accumulator ----------------------------------------------
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             st <= OFF; sl <= 4'd0; cyc <= 8'd0; ptr <= 4'd0; fb_r <= 1'b0; ksel_r <= 1'b0;
@@ -101,7 +106,8 @@ module namib_core #(
         end
     end
 
-    // registered outputs, decoded from the next state
+    // ---- registered outputs -------------------------------------------------
+    // decoded from the next state
     logic q_p1, q_p1d, q_p2, q_p2d, q_cf1, q_cf2, q_cmp, q_swp, q_chop, q_dec, q_rst, q_busy;
     logic [8:0] q_oh;
     logic run_n, first_n;
@@ -114,28 +120,29 @@ module namib_core #(
             {q_p1, q_p1d, q_p2, q_p2d, q_cf1, q_cf2, q_cmp, q_swp, q_chop, q_dec, q_rst, q_busy} <= '0;
             q_oh <= '0;
         end else begin
-            // in WAKE only the bottom plates move (p1d, p2d), so the sampling caps reach their
-            // running state without moving charge into vcm or the integrators
+            // Only p1d and p2d run in WAKE, so that the sampling caps reach their running state
+            // without moving charge into vcm or the integrators.
             q_p1   <= run_n && (sl_n >= 4'd1) && (sl_n <= 4'd6);
             q_p1d  <= (run_n || st_n == WAKE) && (sl_n >= 4'd1) && (sl_n <= 4'd7);
             q_p2   <= run_n && (sl_n >= 4'd9) && (sl_n <= 4'd14);
             q_p2d  <= (run_n || st_n == WAKE) && (sl_n >= 4'd9);
-            // cf1 samples vcm in slot 0, where it is quiet: p1 kicks vcm by tens of mV, and a refresh
-            // taken during p1 moved both outputs' common mode once the first conversion started
+            // cf1 runs in slot 0, because p1 kicks vcm by tens of mV and a refresh taken during
+            // p1 moves both OTAs' output common mode.
             q_cf1  <= (st_n == WAKE) ? !sl_n[0] : (run_n && (sl_n == 4'd0));
             q_cf2  <= (st_n == WAKE) ?  sl_n[0] : (run_n && (sl_n >= 4'd9) && (sl_n <= 4'd14));
             q_cmp  <= ((st_n == DECIDE) || (st_n == CONVERT)) && (sl_n == 4'd15);
             q_swp  <= ((st_n == DECIDE) || (st_n == CONVERT)) && (ci[0] ^ ci[1]);
             q_chop <= (st_n == DECIDE) ? ci[0] : ((st_n == CONVERT) && (ci[1] ^ ci[2]));
             q_dec  <= (st_n == DECIDE);
-            // integrators held in WAKE and DONE, and reset up to the end of p1d in the first cycle
+            // integrator reset: WAKE, DONE and the first cycle up to the end of p1d
             q_rst  <= (st_n == WAKE) || (st_n == DONE) || (first_n && (sl_n <= 4'd7));
             q_busy <= (st_n == DECIDE) || (st_n == CONVERT);
-            q_oh   <= (st_n == OFF) ? 9'd0 : (9'd1 << ptr_n);   // WAKE, DONE: pointer 0, both BJTs biased
+            q_oh   <= (st_n == OFF) ? 9'd0 : (9'd1 << ptr_n);   // pointer 0 in WAKE and DONE
         end
     end
 
-    // cf1 always, and cf2 in WAKE, end half a slot after they start (a copy taken on the falling edge)
+    // ---- half-slot CMFB phases ----------------------------------------------
+    // cf1 always, and cf2 in WAKE, end on the falling edge, half a slot after they start.
     logic q_cut1, q_cut2;
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -146,8 +153,9 @@ module namib_core #(
         end
     end
 
+    // ---- output vector ------------------------------------------------------
     logic [8:0] q_dem;
-    assign q_dem = q_oh ^ {9{q_swp}};   // review R1: dem = onehot(p) XOR swp
+    assign q_dem = q_oh ^ {9{q_swp}};
     assign o = {q_cmp, q_p1, q_p1d, q_p2, q_p2d, q_cf1 & ~q_cut1, q_cf2 & ~q_cut2, fb_r, q_dem, q_swp, q_chop,
                 ksel_r, q_dec, q_rst};
     assign res = {data_r, krange_r, valid_r};

@@ -1,9 +1,8 @@
-// namib_ctrl_cosim: the controller with one input vector and its outputs in two vectors, for
-// ngspice's d_cosim (Icarus, simulation = "ivlng"). Bit order is fixed here and in
-// benches/lib/gen_ctrl_cosim.py:
-//   din = {bs, pd, clk} (din[0] = clk); dout = {dout1, dout0}, see the assignment below.
-// d_cosim with ivlng passes nothing through a port wider than 32 bits (seen here with ngspice 45:
-// 33 bits gave no output at all), so the 61 outputs leave in two ports of 32 and 29 bits.
+// =============================================================================
+// namib_ctrl_cosim.sv  namib_ctrl in two output vectors for d_cosim
+// =============================================================================
+// Icarus through d_cosim passes nothing on a port wider than 32 bits, so the 61 outputs leave
+// in two ports. The bit order must match benches/lib/gen_ctrl_cosim.py.
 
 `timescale 1ns/1ps
 
@@ -15,9 +14,9 @@ module namib_ctrl_cosim (input logic [2:0] din, output logic [31:0] dout0, outpu
     logic [13:0] data;
     logic krange, valid, busy;
 
-    namib_ctrl u_ctrl (.clk(din[0]), .pd(din[1]), .bs(din[2]), .*);
+    namib_ctrl u_ctrl (.clk(din[0]), .pd(din[1]), .bs(din[2]), .*);   // din = {bs, pd, clk}
 
-    // lowest bit first: p1 is dout[0], busy is dout[60]
+    // p1 is dout[0], busy is dout[60]
     assign dout = {busy, valid, krange, data, pda, rst_intb, rst_int, decb, dec, kselb, ksel,
                    chopb, chop, swpb, swp, demb, dem, fbb, fb, cmpclk,
                    cf2b, cf2, cf1b, cf1, p2db, p2d, p2b, p2, p1db, p1d, p1b, p1};

@@ -1,8 +1,10 @@
-// namib_icg: clock gate of namib_ctrl (always-on part).
+// =============================================================================
+// namib_icg.sv  latch-based clock gate of namib_ctrl
+// =============================================================================
 
 `timescale 1ns/1ps
 
-// Latch-based clock gate; maps to sg13g2_lgcp_1 when SG13G2_CELLS is defined (synthesis).
+// sg13g2_lgcp_1 in synthesis, where SG13G2_CELLS is defined
 module namib_icg (input logic clk, input logic en, output logic gclk);
 `ifdef SG13G2_CELLS
     sg13g2_lgcp_1 u_cg (.GCLK(gclk), .CLK(clk), .GATE(en));

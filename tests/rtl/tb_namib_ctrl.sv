@@ -1,12 +1,6 @@
-// RTL bench of namib_ctrl (Icarus). Drives random comparator bitstreams and checks:
-//   D against a reference weighted sum of the fb bits seen in each CONVERT cycle (review R5: the
-//   registered bit that drives the DAC is the bit accumulated, and fb(n+1) is bs at the end of cycle n);
-//   review R1: in every running cycle exactly one unit feeds the BJT not sensed as vbe0;
-//   the weighted first moments of the swap, chop and DEM-pointer sequences;
-//   review R2: pd mid-CONVERT, pd with the clock stopped, release from OFF;
-//   non-overlap of the phases, and the result handshake (data and krange change only where busy falls);
-//   wake-up: top plates held open in WAKE, busy 24.5 slots after pda falls; cf1 ends before p1 starts.
-// Prints "N passed, M failed" and exits non-zero on any failure.
+// =============================================================================
+// tb_namib_ctrl.sv  RTL testbench of namib_ctrl
+// =============================================================================
 
 `timescale 1ns/1ps
 
@@ -30,13 +24,13 @@ module tb_namib_ctrl;
         else begin failed++; $display("FAIL: %s (t=%0t)", what, $time); end
     endtask
 
-    // ---- a random comparator: a fresh random bit at each cmpclk (seeded) ----
+    // ---- seeded random comparator -------------------------------------------
     int seed = 12345;
     int bias_pct = 50;
     always @(posedge cmpclk) bs <= ($urandom(seed) % 100) < bias_pct;
     initial seed = 12345;
 
-    // ---- per-cycle observation at the middle of each cycle (slot 8) ----
+    // ---- per-cycle records --------------------------------------------------
     int cyc_in_conv;
     int fb_seen [0:N-1];
     int swp_seen[0:N-1];
@@ -54,7 +48,7 @@ module tb_namib_ctrl;
         for (int i = 0; i < 9; i++) if (v[i]) return i; return -1;
     endfunction
 
-    // continuous checks
+    // ---- continuous checks --------------------------------------------------
     always @(p1 or p1d or p2 or p2d or cf1 or cf2) begin
         #1;
         if ((p1d && p2d) || (cf1 && cf2) || (p1 && !p1d) || (p2 && !p2d) || (cf1 && p1)) ovl_fail++;
@@ -66,12 +60,12 @@ module tb_namib_ctrl;
         #10;
         if (!pda && (p1b !== (~p1 & 1'b1) || demb !== ~dem || fbb !== ~fb || chopb !== ~chop)) comp_fail++;
         if (busy) begin
-            // R1: with swp = 0 one unit to QA (vbe1), with swp = 1 eight units to QA (vbe0)
+            // one unit to QA (vbe1) with swp = 0, eight units to QA (vbe0) with swp = 1
             if (!((swp == 0 && popcount9(dem) == 1) || (swp == 1 && popcount9(dem) == 8))) r1_fail++;
         end
     end
 
-    // record each CONVERT cycle: sample at the p2 rising edge (inside the cycle)
+    // CONVERT cycles, sampled at the rising edge of p2
     int conv_cycle = -1;
     logic [13:0] data_prev; logic krange_prev;
     int data_changes_bad = 0;
@@ -89,7 +83,7 @@ module tb_namib_ctrl;
     end
     always @(negedge cmpclk) if (busy && !dec && conv_cycle >= 0 && conv_cycle < N) bs_at_end[conv_cycle] = bs;
 
-    // data and krange may change only at the edge where busy falls
+    // data and krange change only where busy falls
     logic busy_q;
     always @(posedge clk) begin
         #20;
@@ -97,6 +91,7 @@ module tb_namib_ctrl;
         data_prev = data; krange_prev = krange; busy_q = busy;
     end
 
+    // ---- conversion check ---------------------------------------------------
     task automatic wait_done(output int ok);
         int t = 0;
         ok = 0;
@@ -120,7 +115,7 @@ module tb_namib_ctrl;
             wsum_s += (N - n) * (swp_seen[n] ? 1 : -1);
             wsum_c += (N - n) * (chop_seen[n] ? 1 : -1);
             if (ptr_seen[n] >= 0) wp[ptr_seen[n]] += (N - n);
-            if (n == 0 && fb_seen[0] != 0) r5_bad++;                    // first-bit rule
+            if (n == 0 && fb_seen[0] != 0) r5_bad++;                    // first bit 0
             if (n > 0 && fb_seen[n] != bs_at_end[n-1]) r5_bad++;       // fb(n) = bs at end of n-1
         end
         wp_eq = 1; for (int i = 1; i < 9; i++) if (wp[i] != wp[0]) wp_eq = 0;
@@ -134,10 +129,11 @@ module tb_namib_ctrl;
                  name, data, dref, data / 13203.0, krange, wsum_s, wsum_c, wp[0]);
     endtask
 
+    // ---- stimulus -----------------------------------------------------------
     initial begin
         int ok;
         data_prev = 0; krange_prev = 0; busy_q = 0;
-        // supplies come up with pd high (the pin rule); the flops start undefined
+        // supplies up with pd high, flops undefined
         #1 pd = 1;
         // release from OFF
         #(TCLK*5.3);
@@ -145,28 +141,28 @@ module tb_namib_ctrl;
         pd = 0;
         @(negedge pda);
         check($time < TCLK*5.3 + 3*TCLK, "pd release synchronised within 3 clocks");
-        // first conversion: random bits, 50 %
+        // first conversion, 50 % ones
         bias_pct = 50; check_conversion("conv1 (p=0.5)");
-        // pda falls on a falling clock edge, so busy follows 24 slots and a half later
+        // pda falls on a falling edge, so busy follows 24.5 slots later
         check(t_busy - t_pda > TCLK*24.4 && t_busy - t_pda < TCLK*24.6,
               $sformatf("busy rises 24.5 slots after pda falls (%0.2f)", (t_busy - t_pda)/TCLK));
         bias_pct = 30; check_conversion("conv2 (p=0.3)");
         bias_pct = 85; check_conversion("conv3 (p=0.85)");
-        // pd in the middle of CONVERT: all low, valid cleared, at once
+        // pd in the middle of CONVERT
         #(TCLK*16*40);
         check(busy == 1 && !dec, "pd mid-CONVERT: was converting");
         #(TCLK*0.3) pd = 1; #5;
         check(pda == 1 && valid == 0 && busy == 0 && fb == 0 && p2 == 0 && data == 0, "pd mid-CONVERT: outputs low at once");
         #(TCLK*20) pd = 0;
         bias_pct = 60; check_conversion("after pd (p=0.6)");
-        // pd with the clock stopped: pda must rise without a clock
+        // pd with the clock stopped
         #(TCLK*16*10);
         clk_en = 0; #(TCLK*3);
         pd = 1; #10;
         check(pda == 1 && busy == 0 && valid == 0, "pd with clk stopped: pda high");
         #(TCLK*3) clk_en = 1; #(TCLK*10) pd = 0;
         bias_pct = 45; check_conversion("after stopped-clock pd (p=0.45)");
-        // second review, case 3: an unused state code (as a bad power-up could leave) goes to OFF, then WAKE
+        // unused state code, as a bad power-up could leave
         #(TCLK*16*20);
         @(posedge clk); #10;
         force dut.u_core.st = 3'd6;

@@ -199,6 +199,9 @@ now 1/2 µm, doc/design-notes.md note 11) and were not re-run. The following tab
 
 ΔVBE > 0 in every state at every corner run (R1); spread 0 because no mismatch was sampled.
 ΔVBE is 1.2 mV above (kT/q)·ln 8 at 27 °C (53.8 mV): the card's non-ideality, carried by the model.
+The core's npn13G2 run with self-heating off (selft = 0). By hand estimate the eight-unit side
+dissipates at most 8 × 150 nA × 0.7 V = 0.85 µW, about 0.1 µW a device, which at a few 10⁴ K/W is
+about 1 mK, the same on both sides within a swap.
 
 ## 7. Open points
 

@@ -124,8 +124,8 @@ one run. Under the 10 s budget with about 2× margin.
 - **sweep_ok = 0 at ff 125 in samples 1 and 2 (2.16 and 2.25 LSB).** The clip is never near; the
   excess is the loop's quantisation error of a single conversion (the nominal loop with ideal OTAs
   already reaches 1.43 LSB over the 122 conversions). The same sweep with ideal capacitors passes
-  (tt sample 2: 1.52 LSB with ideal caps, 2.09 LSB with its measured caps, in an earlier cut). Which error bound a second-order CoI² loop of 162 cycles should be held to is for the lead
-  to say: 2 LSB is at its edge.
+  (tt sample 2: 1.52 LSB with ideal caps, 2.09 LSB with its measured caps, in an earlier cut). No error bound for a second-order CoI² loop of 162 cycles is set yet, and
+  2 LSB is at its edge.
 - **Itemised terms are quantised.** One conversion's D is an integer, so a term below ~1 LSB of X
   (≈ 0.03 °C) shows as 0 or ±1 LSB (term_gain_c is 0 at tt and ss). An unquantised X (D plus the
   final integrator residue) would need `modulator.run` to return y1 and y2 at the end; not added.

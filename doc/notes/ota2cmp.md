@@ -13,6 +13,14 @@ Switched-capacitor CMFB: sense caps 96 fF from each output to cmc, refresh caps 
 (vcm, vbn) on cf1 and put across (output, cmc) on cf2; NMOS-only switches. In steady state
 cmc − Vocm = vbn − vcm. 0.43 µA at tt.
 
+The input pair runs at a gm/Id of about 20 to 28 per volt, and its 64 µm² of gate a side still
+leaves a feedback factor of about 0.6 at the summing node. With the cascoded sinks the pair's gds
+sets A0: w=8u l=2u gave 42 dB at ff and w=4u l=4u 48 dB. The vnc cascode leaves each sink a VDS of
+about n·UT·ln 32, 90 mV at −40 °C to 155 mV at 125 °C, so the outputs can fall to about 0.22 V (tt)
+and 0.32 V (ff 125 °C) before the cascode leaves saturation. With 48 fF refresh caps the leakage of
+the off switches would raise the static CM error by (1 + G_leak/G_sc) = 1.3, and the 96 fF sense
+caps add about 0.1 pF to each output against the 0.5 pF and integrator load.
+
 Benches (all on the real bias, `spice/bias.sp`, with the modulator's 1 Cu input caps, 4 Cu
 integrating caps and gates): `ota2_pm` freezes int2 in its integrating phase (p1, cf1) and breaks
 the loop at the OTA pins, with a second copy held at 0.2 V differential (int2's full swing) for
@@ -106,6 +114,11 @@ rst low = power-down state); kickback on the floating inputs around a decision.
 The differential kick appears after the latch has resolved (no mismatch is simulated, so before it
 the kick is common mode). No mismatch or noise is simulated; offset is suppressed by the loop gain.
 
+Crossings, run once outside CI (cmp bench, 2026-12-21): at ss −40 °C with 1.32 V, ff 125 °C with
+1.08 V, ss −40 °C with res and cap bcs, and ff 125 °C at 1.32 V with res and cap wcs, every one of
+the eight decisions was right and rst forced q low (decision times 3, 2.9, 8 and 1.8 ns; mean
+current 2.2, 12.8, 1.5 and 16.0 nA).
+
 ### Failures met
 
 1. **Every decision gave q = 1.** Cause: the NOR SR latch hung directly on the StrongARM outputs
@@ -127,7 +140,7 @@ the kick is common mode). No mismatch or noise is simulated; offset is suppresse
 5. **13–18 mV common-mode kickback.** Cause: input pair w=4u l=0.3u; the tail node jumps ~0.6 V at
    each clk edge into Cgs. Fix: w=2u l=0.2u: 3.5–7 mV; delay still ≤ 8 ns.
 
-## Interface notes for the lead
+## Interface notes
 
 - ota2 uses vcm only as the CMFB reference; vbnc is not in its port list, so it builds its own
   (+150 nA). If vbnc is routed to ota2, xmb/xmd go and the current falls to 0.28 µA.
