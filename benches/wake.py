@@ -69,12 +69,24 @@ def settle_limits():
 
 def main():
     need = ["w_tb", "w_dv1", "w_dv2", "w_vb1", "w_vb2", "w_c11", "w_c12", "w_c21", "w_c22", "w_vc1", "w_vc2"]
-    try:
-        v = cosim.run_macro("wake", "wake: pd released from a zero state, controller co-simulated", control, need)
-    except BenchError as e:
-        print(f"wake: {e}", file=sys.stderr)
-        print("wake_failed = 1")
-        sys.exit(1)
+    # A step that ngspice rejects after Icarus has moved past it ends in "time reversal in Icarus
+    # Shim VPI". The run is then repeated with pd released at another point of the clock period
+    # (five runs at most); the wake-up time is counted from each run's own release.
+    releases = (T_PD, T_PD + 0.3 * TCLK, T_PD + 0.6 * TCLK, T_PD + 0.15 * TCLK, T_PD + 0.45 * TCLK)
+    for runs, t_pd in enumerate(releases, 1):
+        try:
+            v = cosim.run_macro("wake", "wake: pd released from a zero state, controller co-simulated",
+                                control, need, t_pd=t_pd)
+            break
+        except BenchError as e:
+            if "time reversal" in str(e) and runs < len(releases):
+                print(f"wake: run {runs} (pd released at {t_pd * 1e6:.3f} us) hit a time reversal; repeated",
+                      file=sys.stderr)
+                continue
+            print(f"wake: {e}", file=sys.stderr)
+            print("wake_failed = 1")
+            sys.exit(1)
+    print(f"wake_runs = {runs}")
     if v["w_tb"] + T_FINAL > 159e-6:
         print("wake: busy rose too late to read the settled values", file=sys.stderr)
         print("wake_failed = 1")
@@ -96,12 +108,12 @@ def main():
 
     # A first conversion that starts unsettled is not counted: the next one starts a conversion later.
     late = [name for name, value in figures.items() if value > limits[name]]
-    t_wake = v["w_tb"] - T_PD + (CONVERSION if late else 0.0)
+    t_wake = v["w_tb"] - t_pd + (CONVERSION if late else 0.0)
     if late:
         print(f"wake: outside their rows at busy: {', '.join(late)}", file=sys.stderr)
 
     print(f"t_wake_us = {t_wake * 1e6:.3f}")
-    print(f"t_busy_us = {(v['w_tb'] - T_PD) * 1e6:.3f}")
+    print(f"t_busy_us = {(v['w_tb'] - t_pd) * 1e6:.3f}")
     print(f"dvbe_err_uv = {figures['dvbe_err_uv']:.3f}")
     print(f"vbe0_err_mv = {figures['vbe0_err_mv']:.4f}")
     print(f"cm1_err_mv = {figures['cm1_err_mv']:.3f}")

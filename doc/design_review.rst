@@ -95,7 +95,7 @@ The first review of the plan found R1-R12, and the project's own second review o
      - CI time estimated at 100-180 minutes
      - per-bench time printed; DECIDE 4 cycles; one ngspice session a model run
      - ``.ci/run`` prints each bench's time and the CPU sum against 180 minutes
-     - open (pending: ``ci_bench_time``)
+     - open: 473 CPU minutes in the CI run of d035a9c (pending: ``ci_bench_time``)
    * - R12
      - C
      - settle target and quantisation in the resolution budget
@@ -153,7 +153,7 @@ The first review of the plan found R1-R12, and the project's own second review o
      - the start-up's pull-up Mu is one 0.15/200 µm device (about 0.28 I_u at 1.32 V and −40 °C) and the start-up pulls vbpc as well as vbp
      - ``startup`` (``bias_startup``, locked) and a project row holding the start-up node low;
        the crossings run once (doc/notes/biascore.md)
-     - met: 8.1-11.2 µs and the node at 6.3 mV or less at tt, ss and ff and at the four crossings (startup, 2026-12-21)
+     - met: 7.0-9.9 µs and the node at 6.3 mV or less at tt, ss and ff (CI run of d035a9c), and at the four crossings run once (startup, 2026-12-21)
    * - R14
      - A
      - every OTA bench ran on an ideal 150 nA bias; OTA1's gain was 73.6 dB on the real one
@@ -172,7 +172,7 @@ The first review of the plan found R1-R12, and the project's own second review o
      - the wakeup row read "met" while the front end was unsettled at busy
      - WAKE of 24 slots with the bottom-plate phases running; the wake bench adds a conversion to t_wake_us whenever a settle figure is outside its row at busy
      - ``wake``: t_wake_us and the settle rows together at every corner
-     - met: busy at 39.5 µs with every settle figure inside its row at tt 125, ss −40, ff −40 and ff 125 °C (wake, 2026-12-21; cm1 2.47 mV at ff 125 °C after design note 25, 34.5 mV before)
+     - met at five of six points in the CI run of d035a9c (busy at 39.5 µs, cm1 2.47 mV at ff 125 °C after design note 25, 34.5 mV before); at tt −40 °C the run stopped on an Icarus time reversal, and the bench now repeats such a run with pd released at another point of the clock (design note 32)
    * - R17
      - B
      - the block benches missed their neighbours (a fixed 1 pF on the core, ideal switches into
@@ -192,7 +192,7 @@ The first review of the plan found R1-R12, and the project's own second review o
      - no planted fault was a slip in the IP
      - two circuit slips, one layout slip, each a patch aimed at a short bench; the old entries went
      - ``signoff run``: faults ``r1_wrong_resistor`` (bias R1 in rppd, aimed at ``model_nominal``), ``startup_switch_pdb`` (start-up supply switch on pdb, aimed at ``bias_startup``) and, in ``signoff/core.toml``, ``array_slip`` (one array position wired to the other group, caught by LVS)
-     - done: the old entries (a cut-short transient, a model that drops the OTA gain, and their own test) are gone; each new fault was seen to fail its row in a run of 2026-12-21 on a patched copy, and ``signoff run``'s check of all three is in the README's results
+     - closed: the old entries (a cut-short transient, a model that drops the OTA gain, and their own test) are gone; in the CI run of d035a9c the faults check passed in both configurations (2 of 2 in namib, 1 of 1 in core)
    * - R20
      - B
      - the known-μ decoder test was circular

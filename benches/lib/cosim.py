@@ -48,7 +48,7 @@ def drop_inert(net, run_dir):
     return path, n
 
 
-def macro_deck(title, hdr, net, names, control, extra="", reltol=1e-4):
+def macro_deck(title, hdr, net, names, control, extra="", reltol=1e-4, t_pd=T_PD):
     """names: the controller's outputs (gen_ctrl_cosim.NAMES); control: the lines inside .control."""
     return f"""* {title}
 .include {hdr}
@@ -60,7 +60,7 @@ def macro_deck(title, hdr, net, names, control, extra="", reltol=1e-4):
 vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vddd}}
 vclk clk 0 pulse(0 {{vddd}} {TCLK / 2} 5n 5n {TCLK / 2 - 5e-9} {TCLK})
-vpd pd 0 pwl(0 {{vddd}} {T_PD} {{vddd}} {T_PD + 5e-9} 0)
+vpd pd 0 pwl(0 {{vddd}} {t_pd} {{vddd}} {t_pd + 5e-9} 0)
 xctl vddd 0 clk pd bs {' '.join(names)} ctrl_cosim
 xa vdda 0 pda {ANALOG_PORTS} namib_analog
 {extra}
@@ -89,7 +89,7 @@ def run_deck(run_dir, name, deck, need=()):
     return log, vals
 
 
-def run_macro(name, title, control, need):
+def run_macro(name, title, control, need, t_pd=T_PD):
     """One co-simulated macro run in the signoff run folder; control(vddd) gives the .control lines."""
     d = env("SIGNOFF_DIR")
     hdr, net = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
@@ -98,5 +98,5 @@ def run_macro(name, title, control, need):
     net_c, _ = drop_inert(net, d)
     sys.path.insert(0, os.path.dirname(__file__))
     from gen_ctrl_cosim import NAMES
-    _, vals = run_deck(d, name, macro_deck(title, hdr, net_c, NAMES, control(vddd)), need)
+    _, vals = run_deck(d, name, macro_deck(title, hdr, net_c, NAMES, control(vddd), t_pd=t_pd), need)
     return vals

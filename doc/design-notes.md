@@ -267,3 +267,11 @@ the failures met at the level of the macro, the controller and the benches.
     ff 125 °C. Cause not found. The bench was put back to its hold start of note 26, which meets
     the six rows at ff 125 °C and stops at tt 27 °C and ss −40 °C with OTA1's CM still falling from
     the start, so the cmfb1 rows there stay unmeasured. Open.
+32. **`wake` at tt −40 °C stopped on "time reversal in Icarus Shim VPI" in the CI run of d035a9c**
+    (at 7.035 µs, 2 µs after pd release), so the wakeup row went unmeasured there. Cause: ngspice
+    rejected a step just after a clock edge when the co-simulated controller had already moved past
+    it, and Icarus cannot step back. Runs with a largest step of 0.08 and 0.12 µs in place of 0.1 µs
+    failed at the same point. Fix: the bench repeats such a run with pd released at another point of
+    the clock period (five points at most), and counts the wake-up time from that run's release.
+    `signoff sim` at tt −40 °C then took three runs and gave 40.17 µs, every settle figure inside its
+    row. The whole CI was not rerun on this change.
