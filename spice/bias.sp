@@ -32,7 +32,7 @@ xmp5  n5   vbp  vdd  vdd  sg13_lv_pmos w=1u    l=8u          ; I_u/2
 xsw5  n5   pd   vg   vdd  sg13_lv_pmos w=1u    l=0.13u       ; pd switch
 xmf1  vg   vg   vcmr vss  sg13_lv_nmos w=2u    l=2u          ; follower replica
 xcvg  vg   vss  cap_cmim w=14u l=14u                           ; 0.3 pF: filters I_u's start-up overshoot
-xrcm  vcmr ncm  vss  rhigh w=0.5u l=760u b=0                  ; 5.5 R1: vcm 0.40-0.48 V
+xrcm  vcmr ncm  vss  rhigh w=0.5u l=760u b=0                  ; 5.5 R1: vcm 0.38-0.50 V
 xm5   ncm  ncm  vss  vss  sg13_lv_nmos w=1u    l=4u          ; weak inversion, CTAT
 xcn3  ncm  pd   vss  vss  sg13_lv_nmos w=0.15u l=0.5u        ; -> vss in pd
 
