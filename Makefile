@@ -5,7 +5,6 @@ CORNER ?= tt
 TEMP   ?= 27
 CONFIG := signoff/namib.toml
 PYTHON ?= python3
-RTL    := rtl/namib_ctrl.sv rtl/namib_aon.sv rtl/namib_core.sv rtl/namib_icg.sv
 
 .PHONY: tb wake model iact ipd resolution ota1_pm sim test rtl-test pytest ctrl ctrl-check constants signoff layout pex
 
@@ -41,15 +40,19 @@ ctrl-check:
 	$(PYTHON) flow/ctrl2spice.py
 	diff -q build/ctrl/namib_ctrl.sp spice/namib_ctrl.sp
 
+# place and route in the kit's ORFS flow (build/flow)
+.PHONY: flow
+flow:
+	flow/orfs.sh build/flow
+
 # ---- model and tests ---------------------------------------------------------
 # decoder constants, written to model/namib/constants.json
 constants:
 	$(PYTHON) model/fit_constants.py
 
+# the ctrl_rtl bench outside signoff, failing on any failed check or unknown output
 rtl-test:
-	mkdir -p build
-	iverilog -g2012 -o build/tb_namib_ctrl.vvp tests/rtl/tb_namib_ctrl.sv $(RTL)
-	vvp -n build/tb_namib_ctrl.vvp
+	$(PYTHON) benches/ctrl_rtl.py --strict
 
 pytest:
 	$(PYTHON) -m pytest -q tests

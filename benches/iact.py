@@ -35,8 +35,9 @@ echo "a_ia = $&ma"
 def main():
     vddd = float(os.environ.get("SIGNOFF_VDDD", cosim.env("SIGNOFF_VDD")))
     try:
+        # sine clock: no breakpoint at each clock edge (benches/lib/cosim.py)
         va = cosim.run_macro("iact_a", "iact: analog on transistors, controller co-simulated", control_a,
-                             ["a_tb", "a_ia"])
+                             ["a_tb", "a_ia"], clock="sine")
         i_d, rail_min, runs, notes = ctrl_tran.run(cosim.env("SIGNOFF_DIR"), vddd)
     except BenchError as e:
         print(f"iact: {e}", file=sys.stderr)

@@ -3,20 +3,20 @@
 * ipd.sp  power-down current, both supply pins
 *=====================================================================
 * The run starts from the power-down operating point, not from zero: a zero start stalled at its
-* first time point or ran past the bench's limit (doc/design-notes.md). The mean is taken over the
-* last 20 us of 25 us with the clock running.
+* first time point or ran past the bench's limit (doc/design-notes.md). The mean is taken with the
+* clock running over eight clock periods (12.5 us) after 5 us.
 .include benches/lib/macro.inc
 vpd pd 0 {vddd}
-.options method=trap reltol=1e-3
+.options klu method=trap reltol=1e-3
 .control
 set fail = 0
-tran 0.1u 25u
+tran 0.1u 17.5u
 let ia = -i(vdda)
 let id = -i(vddd)
 let ma = -1e9
 let md = -1e9
-meas tran ma avg ia from=5u to=25u
-meas tran md avg id from=5u to=25u
+meas tran ma avg ia from=5u to=17.5u
+meas tran md avg id from=5u to=17.5u
 if ma < -1e6
   set fail = 1
 end

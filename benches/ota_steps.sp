@@ -6,8 +6,8 @@
 * fb = 0, so the integrators hold near zero and only the stepped loop moves.
 *   boost   a 20 nA step into OTA1's fold reference vref in the p2 of cycle 3; s1 follows it
 *           through the boost loop (window 4 us, still inside p2)
-*   cmfb1   OTA1's CMFB reference (its vcm pin only) steps +10 mV in slot 0 of cycle 4
-*   cmfb2   OTA2's CMFB reference steps +10 mV in slot 0 of cycle 12
+*   cmfb1   OTA1's CMFB reference (its vcm pin only) steps +10 mV in slot 0 of cycle 24
+*   cmfb2   OTA2's CMFB reference steps +10 mV in slot 0 of cycle 32
 * The CM responses are read once a cycle, in slot 8 (no phase on), so the switching ripple of
 * each cycle cancels. Overshoot is the largest reading past the final one, in per cent of the
 * step; settling is the time from the step to the first reading after which all stay within
@@ -18,8 +18,11 @@
 
 .param tslot=1.5625u tcyc=25u tr=10n
 .param tboost={3*25u + 9*1.5625u}
-.param tcm1={4*25u - 1.5625u}
-.param tcm2={12*25u - 1.5625u}
+* The CM steps come 24 and 32 cycles in (ncm1 in .control too): at tt and ss OTA1's output CM
+* is still falling from the start-up hold for about 15 cycles, which a step at cycle 4 read as the
+* loop's response.
+.param tcm1={24*25u - 1.5625u}
+.param tcm2={32*25u - 1.5625u}
 
 *--- bias, references and phases ---------------------------------------
 vsup  vdd   0     {vdd}
@@ -113,8 +116,7 @@ xz1n  vcm  cinn p1 p1b vdd 0 mod_tg
 
 *--- start-up hold -----------------------------------------------------
 * Outputs at vcm and cmc at vbn for the first 0.5 us, so that cc starts with the equilibrium
-* charge. A hold of cmc alone starts OTA1's output CM far from vcm, and the CMFB then needs
-* more than ten cycles, which is longer than the time to the first step.
+* charge. A hold of cmc alone starts OTA1's output CM far from vcm.
 scm1  xo1.cmc vbn   ini 0 swi
 sop1  aoutp   vcm   ini 0 swi
 son1  aoutn   vcm   ini 0 swi
@@ -128,7 +130,7 @@ son2  boutn   vcm   ini 0 swi
 set noaskquit
 set fail = 0
 save aoutp aoutn boutp boutn vcm vbn xo1.s1 xo1.vref xo1.cmc
-tran 10n 637.5u 0 100n
+tran 10n 1137.5u 0 100n
 let cm1 = (v(aoutp) + v(aoutn))/2
 let cm2 = (v(boutp) + v(boutn))/2
 let vc  = v(vcm)
@@ -184,11 +186,14 @@ else
   end
   print boost_step_mv ota1_boost_overshoot_pct ota1_boost_settle_us
 end
+let ncm1 = 24
+let tc1 = ncm1*25e-6
+let tc2 = (ncm1 + 8)*25e-6
 let k = 0
-let cmb = vector(4)
-let ccb = vector(4)
+let cmb = vector(ncm1)
+let ccb = vector(ncm1)
 let dcc = v(xo1.cmc) - v(vbn)
-while k < 4
+while k < ncm1
   let ta = 11.71875e-6 + k*25e-6
   let r = -99
   meas tran r find cm1 at=$&ta
@@ -206,7 +211,7 @@ let k = 0
 let r1 = vector(13)
 let r2 = vector(14)
 while k < 13
-  let ta = 111.71875e-6 + k*25e-6
+  let ta = tc1 + 11.71875e-6 + k*25e-6
   let r = -99
   meas tran r find cm1 at=$&ta
   let r1[k] = r
@@ -214,7 +219,7 @@ while k < 13
 end
 let k = 0
 while k < 14
-  let ta = 311.71875e-6 + k*25e-6
+  let ta = tc2 + 11.71875e-6 + k*25e-6
   let r = -99
   meas tran r find cm2 at=$&ta
   let r2[k] = r
@@ -222,12 +227,16 @@ while k < 14
 end
 let r10 = -99
 let r20 = -99
-meas tran r10 find cm1 at=97.65625u
-meas tran r20 find cm2 at=297.65625u
+let ta = tc1 - 2.34375e-6
+meas tran r10 find cm1 at=$&ta
+let ta = tc2 - 2.34375e-6
+meas tran r20 find cm2 at=$&ta
 let q0 = -99
 let q1 = -99
-meas tran q0 find vc at=97.65625u
-meas tran q1 find vc at=311.71875u
+let ta = tc1 - 2.34375e-6
+meas tran q0 find vc at=$&ta
+let ta = tc2 + 11.71875e-6
+meas tran q1 find vc at=$&ta
 if r10 < -98 or r20 < -98 or vecmin(r1) < -98 or vecmin(r2) < -98
   set fail = 1
   echo "cmfb1_overshoot_pct = FAIL"

@@ -21,22 +21,44 @@ TEMPS = [-40, -25, -10, 5, 20, 35, 50, 65, 80, 95, 110, 125]
 CONFIG = "signoff/namib.toml"
 
 
-def core_point(t):
-    out = subprocess.run(["signoff", "sim", CONFIG, "core", "--corner", "tt", "--at", f"temp={t}"],
+OUT = "build/constants"
+
+
+def core_points():
+    """(dVBE, VBE0) at each of TEMPS from one `signoff sim` of the core bench, and what it ran on."""
+    at = "temp=" + ",".join(str(t) for t in TEMPS)
+    out = subprocess.run(["signoff", "sim", CONFIG, "core", "--corner", "tt", "--at", at, "--out", OUT],
                          capture_output=True, text=True)
-    text = out.stdout + out.stderr
-    log = os.path.join("build/signoff/namib.sim.core/spec/core", f"tt_temp_{float(t)}", "run.log")
-    if os.path.exists(log):
-        text += open(log).read()
-    m1 = re.search(r"dvbe_mean_mv\s*=\s*([-0-9.e+]+)", text)
-    m2 = re.search(r"vbe0_v\s*=\s*([-0-9.e+]+)", text)
-    if out.returncode != 0 or not m1 or not m2:
-        sys.exit(f"fit_constants: the core bench failed at {t} C:\n{text[-2000:]}")
-    return float(m1.group(1)) * 1e-3, float(m2.group(1))
+    if out.returncode != 0:
+        sys.exit(f"fit_constants: signoff sim of the core bench failed:\n{(out.stdout + out.stderr)[-3000:]}")
+    pts, netlists = [], set()
+    for t in TEMPS:
+        run = os.path.join(OUT, "spec", "core", f"tt_temp_{float(t)}")
+        log = os.path.join(run, "run.log")
+        if not os.path.isfile(log):
+            sys.exit(f"fit_constants: no log of the core bench at {t} C ({log})")
+        text = open(log).read()
+        m1 = re.search(r"^dvbe_mean_mv\s*=\s*([-0-9.e+]+)", text, re.M)
+        m2 = re.search(r"^vbe0_v\s*=\s*([-0-9.e+]+)", text, re.M)
+        if not m1 or not m2:
+            sys.exit(f"fit_constants: dvbe_mean_mv or vbe0_v missing from {log}")
+        pts.append((float(m1.group(1)) * 1e-3, float(m2.group(1))))
+        cells = open(os.path.join(run, "cells.spice")).read()
+        netlists.add("extracted" if re.search(r"^\* core, extracted\b", cells, re.M) else "schematic")
+    if len(netlists) != 1:
+        sys.exit(f"fit_constants: the runs differ in their core netlist: {netlists}")
+    return pts, netlists.pop()
+
+
+def commit():
+    r = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
+    if r.returncode != 0 or not r.stdout.strip():
+        sys.exit("fit_constants: git describe failed")
+    return r.stdout.strip()
 
 
 def main():
-    pts = [core_point(t) for t in TEMPS]
+    pts, netlist = core_points()
     dvbe = np.array([p[0] for p in pts])
     vbe0 = np.array([p[1] for p in pts])
     t = np.array(TEMPS, float)
@@ -57,8 +79,10 @@ def main():
 
     out = {
         "generated_by": "model/fit_constants.py",
-        "source": "bench core (bias + core, 18 DEM states, no mismatch), corner tt, signoff sim",
-        "date": datetime.date.today().isoformat(),
+        "source": f"bench core (bias + core, 18 DEM states, no mismatch), corner tt, {netlist} core, "
+                  f"signoff sim into {OUT}",
+        "commit": commit(),
+        "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
         "temps_c": TEMPS,
         "dvbe_v": [round(float(x), 9) for x in dvbe],
         "vbe0_v": [round(float(x), 9) for x in vbe0],

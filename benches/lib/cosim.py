@@ -48,7 +48,19 @@ def drop_inert(net, run_dir):
     return path, n
 
 
-def macro_deck(title, hdr, net, names, control, extra="", reltol=1e-4, t_pd=T_PD):
+def clock_source(kind):
+    """The slot clock. "pulse": 5 ns edges, each corner a breakpoint, so every edge restarts the
+    time step at a tenth of the last one. "sine": no breakpoints; the controller sees an edge at the
+    first time point past vddd/2, so its edges come up to one largest step (0.2 us in tb) late,
+    with every output of one edge moving together."""
+    if kind == "pulse":
+        return f"vclk clk 0 pulse(0 {{vddd}} {TCLK / 2} 5n 5n {TCLK / 2 - 5e-9} {TCLK})"
+    if kind == "sine":
+        return f"vclk clk 0 sin({{vddd/2}} {{vddd/2}} {1 / TCLK:g} 0 0 180)"
+    raise BenchError(f"unknown clock kind {kind!r}")
+
+
+def macro_deck(title, hdr, net, names, control, extra="", reltol=1e-4, t_pd=T_PD, clock="pulse"):
     """names: the controller's outputs (gen_ctrl_cosim.NAMES); control: the lines inside .control."""
     return f"""* {title}
 .include {hdr}
@@ -59,7 +71,7 @@ def macro_deck(title, hdr, net, names, control, extra="", reltol=1e-4, t_pd=T_PD
 .options klu method=gear reltol={reltol:g}
 vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vddd}}
-vclk clk 0 pulse(0 {{vddd}} {TCLK / 2} 5n 5n {TCLK / 2 - 5e-9} {TCLK})
+{clock_source(clock)}
 vpd pd 0 pwl(0 {{vddd}} {t_pd} {{vddd}} {t_pd + 5e-9} 0)
 xctl vddd 0 clk pd bs {' '.join(names)} ctrl_cosim
 xa vdda 0 pda {ANALOG_PORTS} namib_analog
@@ -89,7 +101,7 @@ def run_deck(run_dir, name, deck, need=()):
     return log, vals
 
 
-def run_macro(name, title, control, need, t_pd=T_PD):
+def run_macro(name, title, control, need, t_pd=T_PD, clock="pulse"):
     """One co-simulated macro run in the signoff run folder; control(vddd) gives the .control lines."""
     d = env("SIGNOFF_DIR")
     hdr, net = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
@@ -98,5 +110,5 @@ def run_macro(name, title, control, need, t_pd=T_PD):
     net_c, _ = drop_inert(net, d)
     sys.path.insert(0, os.path.dirname(__file__))
     from gen_ctrl_cosim import NAMES
-    _, vals = run_deck(d, name, macro_deck(title, hdr, net_c, NAMES, control(vddd), t_pd=t_pd), need)
+    _, vals = run_deck(d, name, macro_deck(title, hdr, net_c, NAMES, control(vddd), t_pd=t_pd, clock=clock), need)
     return vals

@@ -48,10 +48,13 @@ def _head(a, title, header, netlist):
     a("xb vdd 0 pd pdb vbp vbn vbpc vbnc vcm bias")
 
 
-def write_decks(path, path2, header, netlist, modulator_sp, vdd, t_run):
+def write_decks(path, path2, header, netlist, modulator_sp, vdd, t_run, nodeset=None, dump=None):
     """path: circuit 1 (bias and core) and the control; path2: circuit 2 (its own bias, the OTA tests
     and the capacitor arrays), loaded with `source`. The OTA copies sit apart from the core, because
-    their gate leakage on vbp moves dVBE."""
+    their gate leakage on vbp moves dVBE.
+    nodeset: a file of .nodeset lines (nodeset_file), sections c1 and c2 for the two circuits, the
+    starting point of every operating point. dump: (file 1, file 2), in place of the analyses one operating point
+    of each circuit at t_run in DEM state 0, written with wrnodev (gen_nodesets.py)."""
     L2 = []
     b = L2.append
     _head(b, "* model bench, circuit 2: real bias, OTA1/OTA2 gain tests, int1 capacitor arrays", header, netlist)
@@ -135,24 +138,46 @@ def write_decks(path, path2, header, netlist, modulator_sp, vdd, t_run):
         b(f"vct{name} ct{name} 0 dc 0 ac 1")
         b(f"xk{name} ct{name} cb{name} {sub}")
         b(f"vcb{name} cb{name} 0 dc 0")
-    # operating-point start, tt values
-    # Nodes near vdd are left out, because a {vdd-...} expression in .nodeset brought gmin stepping
-    # back at ss.
-    ns1 = {"d1": 0.166, "d2": 0.166, "s1": 0.166, "s2": 0.166, "gb1": 0.357, "gb2": 0.357, "gp": 0.437,
-           "gn": 0.437, "ap": 0.437, "an": 0.437, "bp": 0.248, "bn": 0.248, "cmc": 0.248, "ob1": 0.171,
-           "ob2": 0.171, "tb1": 0.548, "tb2": 0.548, "vref": 0.17}
-    b(".nodeset " + " ".join(f"v(xo1z.{n})={v}" for n, v in ns1.items()))
-    for k, y in SWINGS.items():
-        b(f".nodeset v(o2p{k})={0.437 + y / 2} v(o2n{k})={0.437 - y / 2} v(a2p{k})=0.437 v(a2n{k})=0.437")
-    b(".nodeset v(o1pz)=0.437 v(o1nz)=0.437 v(a1pz)=0.437 v(a1nz)=0.437")
-    b(".nodeset v(vbn)=0.248 v(vbnc)=0.362 v(vcm)=0.437")
+    # operating-point start: the generated nodesets of the corner (nodeset_file), or else these tt
+    # values
+    if not nodeset:
+        # Nodes near vdd are left out, because a {vdd-...} expression in .nodeset brought gmin stepping
+        # back at ss.
+        ns1 = {"d1": 0.166, "d2": 0.166, "s1": 0.166, "s2": 0.166, "gb1": 0.357, "gb2": 0.357, "gp": 0.437,
+               "gn": 0.437, "ap": 0.437, "an": 0.437, "bp": 0.248, "bn": 0.248, "cmc": 0.248, "ob1": 0.171,
+               "ob2": 0.171, "tb1": 0.548, "tb2": 0.548, "vref": 0.17}
+        b(".nodeset " + " ".join(f"v(xo1z.{n})={v}" for n, v in ns1.items()))
+        for k, y in SWINGS.items():
+            b(f".nodeset v(o2p{k})={0.437 + y / 2} v(o2n{k})={0.437 - y / 2} v(a2p{k})=0.437 v(a2n{k})=0.437")
+        b(".nodeset v(o1pz)=0.437 v(o1nz)=0.437 v(a1pz)=0.437 v(a1nz)=0.437")
+        b(".nodeset v(vbn)=0.248 v(vbnc)=0.362 v(vcm)=0.437")
+    else:
+        b(f'.lib "{nodeset}" c2')
     b(".end")
     with open(path2, "w") as f:
         f.write("\n".join(L2) + "\n")
+    if nodeset:
+        a(f'.lib "{nodeset}" c1')
     a(".control")
     a("set noaskquit")
     a("* reltol 1e-5, because 1e-6 with abstol 1e-15 made the operating point fail")
     a("option reltol=1e-5")
+    if dump:
+        a(f"option temp={t_run}")
+        a("op")
+        a(f"wrnodev {dump[0]}")
+        a(f"source {path2}")
+        a("option reltol=1e-5")
+        a(f"option temp={t_run}")
+        a("op")
+        a(f"wrnodev {dump[1]}")
+        a('echo "deck_done = 1"')
+        a("quit 0")
+        a(".endc")
+        a(".end")
+        with open(path, "w") as f:
+            f.write("\n".join(L) + "\n")
+        return
     for tag, temp in (("a", T_TRIM), ("b", t_run)):
         a(f"option temp={temp}")
         a(f"dc vsel 0 {N_STATES - 1} 1")
@@ -269,12 +294,37 @@ def _check(r: TempResult, vdd):
     return bad
 
 
-def simulate(run_dir, header, netlist, root, vdd, t_run, env=None, timeout=120):
-    """Write the deck in run_dir, run ngspice there once, parse and check. Returns BlockResult."""
+NODESET_DIR = os.path.join(os.path.dirname(os.path.abspath(__file__)), "nodesets")
+NODESET_VDD = (1.08, 1.2, 1.32)
+
+
+def nodeset_path(process, vdd):
+    return os.path.join(NODESET_DIR, f"{process}_{vdd:g}.lib")
+
+
+def nodeset_file(process, vdd):
+    """The generated nodesets of a process at the nearest of NODESET_VDD (gen_nodesets.py). They
+    only start Newton: without them the same operating points take 700-1,400 iterations of gmin
+    stepping each, with them 4-11."""
+    v = min(NODESET_VDD, key=lambda x: abs(x - vdd))
+    path = nodeset_path(process, v)
+    if not os.path.isfile(path):
+        raise BlockSimError(f"no nodesets for process {process!r} at {v:g} V ({path}); "
+                            "model/gen_nodesets.py writes them")
+    return path
+
+
+def simulate(run_dir, header, netlist, root, vdd, t_run, env=None, timeout=120, process=None):
+    """Write the deck in run_dir, run ngspice there once, parse and check. Returns BlockResult.
+    process: the kit's process corner (default SIGNOFF_PROCESS), which picks the nodesets."""
     deck = os.path.join(run_dir, "model_blocks.sp")
     deck2 = os.path.join(run_dir, "model_otas.sp")
     logp = os.path.join(run_dir, "model_blocks.log")
-    write_decks(deck, deck2, header, netlist, os.path.join(root, "spice", "modulator.sp"), vdd, t_run)
+    process = process or (env or os.environ).get("SIGNOFF_PROCESS")
+    if not process:
+        raise BlockSimError("the process corner is not known (SIGNOFF_PROCESS is not set)")
+    write_decks(deck, deck2, header, netlist, os.path.join(root, "spice", "modulator.sp"), vdd, t_run,
+                nodeset=nodeset_file(process, vdd))
 
     try:
         p = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, capture_output=True, text=True,

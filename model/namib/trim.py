@@ -2,13 +2,24 @@
 # trim.py  one-point alpha trim and worst point of a curve
 # =============================================================================
 import numpy as np
-from scipy.optimize import brentq
 
 from .decoder import Constants, K_RANGE, load_constants, mu_to_t
 
 
 def mu_for_t(t: float, c: Constants) -> float:
-    return brentq(lambda mu: mu_to_t(mu, c) - t, 0.01, 0.99, xtol=1e-12)
+    """T^-1(t) by bisection on 0.01..0.99, over which T(mu) rises; the ends must bracket t. Bisection, not
+    scipy: importing scipy.optimize took over a second of each model run."""
+    lo, hi = 0.01, 0.99
+    f_lo, f_hi = mu_to_t(lo, c) - t, mu_to_t(hi, c) - t
+    if not (f_lo < 0 < f_hi):
+        raise ValueError(f"{t} C lies outside the decoder's range on mu = {lo}..{hi}")
+    while hi - lo > 1e-12:
+        mid = 0.5 * (lo + hi)
+        if mu_to_t(mid, c) - t < 0:
+            lo = mid
+        else:
+            hi = mid
+    return 0.5 * (lo + hi)
 
 
 def trim_alpha(x_at_trim: float, k2: bool, t_trim: float = 30.0, c: Constants = None) -> float:

@@ -275,3 +275,57 @@ the failures met at the level of the macro, the controller and the benches.
     the clock period (five points at most), and counts the wake-up time from that run's release.
     `signoff sim` at tt −40 °C then took three runs and gave 40.17 µs, every settle figure inside its
     row. The whole CI was not rerun on this change.
+33. **The first reference model of the controller did not compile in Icarus, and the next one
+    compiled with warnings** (ctrl_rtl, 2026-12-21). Cause: Icarus 13 has no unpacked array
+    parameters ("sorry: unpacked array parameters are not supported yet"), and it reports a
+    constant part-select inside `always_comb` as "sorry ... the process will be sensitive to all
+    bits" on stderr, which the bench counts as a tool error. Fix: the DECIDE, swap and chop
+    patterns are packed constants, and the model's outputs are continuous assignments.
+34. **signoff read the controller bench's failure lines as figures** (ctrl_rtl, 2026-12-21). Cause:
+    a command's stderr goes into the same log as its stdout, and the script echoed the testbench's
+    per-port tallies and its summary on stderr. `signoff sim` then listed `mismatches` ahead of the
+    other figures, taken from that echo. Fix: no line other than a figure has the form
+    "name = number". The testbench's detail lines use words, and the script turns any "=" in the
+    lines it echoes into ":".
+35. **The flow's KLayout DRC reported 15 markers on the routed controller** (ctrl_flow,
+    2026-12-21). Cause: the platform's deck (`sg13g2_minimal.lydrc`) judges the global density and
+    coverage rules (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2), which hold over the
+    whole chip or its 800 µm windows. A 192 µm block with no fill has one marker for each. Detailed
+    routing and antennas were clean, and the kit's main and maximal decks found nothing on the same
+    GDS. Fix: `benches/ctrl_flow.py` prints these rules' markers as `density_markers` and counts
+    every other marker in `route_violations` (doc/notes/flow.md, section 4).
+36. **The `tb` bench's run time, third round: a clock without breakpoints (2026-12-21).** Cause:
+    the slot clock was a pulse source, and each of its four corners is a breakpoint after which
+    ngspice restarts the step at a tenth of the last one. A slot with no switching took 29-32 time
+    points for the clock alone. Fix: the clock of `tb` and of iact's analog run is a sine of the
+    same phase (benches/lib/cosim.py), which sets no breakpoint. The controller then sees each edge
+    at the first time point past vddd/2, up to one largest step (0.2 µs) late, and every output of
+    that edge moves together, so the phases keep their order and lose at most 0.2 µs of 9.4 µs.
+    On the first 300 µs at tt 27 °C a quiet slot took 7-9 time points in place of 28-32, a running
+    cycle 361 in place of 677, and the run 20,796 Newton iterations in place of 27,946. The nine tb
+    runs (signoff sim, 2026-12-21) gave the same D word as the CI run of d035a9c at eight points and
+    7,077 in place of 7,076 at tt 27 °C, with no time reversal. A run that meets one is repeated
+    once with the pulse clock.
+    The whole tt 27 °C deck, both clocks side by side with other runs on the machine: 248,462 Newton
+    iterations and 61,455 time points in 1,016 s of CPU with the sine, 354,906 and 115,258 in 1,433 s
+    with the pulse, 29 % less time.
+37. **A model run spent most of its time in gmin stepping (2026-12-21).** Cause: circuit 2 (bias,
+    OTA tests, capacitor arrays) reached each of its two operating points only through dynamic gmin
+    stepping, 700-1,400 Newton iterations each, and importing scipy.optimize for one root took
+    about a second of each run. Fix: model/gen_nodesets.py writes the node voltages of both circuits
+    on the nominal models for each process and supply (model/namib/nodesets), and every block
+    simulation starts from them. Circuit 2 then converged in 5-9 iterations at 30 °C and at the run's
+    temperature at tt, ss and ff from −40 to 125 °C (six samples of the CI run's model folders). The
+    nodesets were first taken at 30 °C, and at ss 1.08 V they left circuit 2 in gmin stepping at −40
+    and 125 °C; taken at −5 °C they reach all three. Circuit 1 still needs gmin stepping at the first
+    point of each sweep (1,200–2,700 iterations a run), since the npn13G2's inner nodes take no
+    nodeset; `option noopiter` helped one corner and hurt another, and source stepping settled at a
+    ΔVBE 3.6 µV away, so neither was kept. The trim's root is found by bisection. Figures were the
+    same in five of six samples; tt −40 °C sample 3 moved by one LSB of X (0.033 °C), from a ΔVBE 0.1
+    µV apart, inside the operating point's tolerance.
+38. **`ota_steps` read OTA1's common mode, still falling from the bench's start, as the CMFB's
+    response at tt 27 °C and ss −40 °C (−2.0 and −6.6 times the step).** Cause: after the 0.5 µs hold
+    OTA1's output CM starts at 0.64 V and takes about 15 cycles to reach its level, and the step came
+    at cycle 4. Fix: the CM steps come at cycles 24 and 32. All six rows are met at tt, ss and ff
+    (signoff sim, 2026-12-21). At ff 125 °C cmfb1's final reading is 137 % of the step, because the
+    CM drifts up between CMFB updates there (note 25).
