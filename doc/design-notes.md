@@ -329,3 +329,33 @@ the failures met at the level of the macro, the controller and the benches.
     at cycle 4. Fix: the CM steps come at cycles 24 and 32. All six rows are met at tt, ss and ff
     (signoff sim, 2026-12-21). At ff 125 °C cmfb1's final reading is 137 % of the step, because the
     CM drifts up between CMFB updates there (note 25).
+39. **`make model TEMP=-40:125:5` ran one temperature, and read its figures from earlier runs
+    (review R21).** Cause: the script read the string as start:step:stop, and gathered the logs of
+    every `build/signoff/*.sim.model` folder by a glob, which another configuration's runs can match.
+    Fix: `benches/model_curve.py` reads start:stop:step with the stop included (34 points), and
+    refuses an empty, one-point or malformed range. It runs its own `signoff sim` calls into a folder
+    it empties first, and fails when a run gives no figure. After the fix, the 34-point curve at tt
+    with three samples ran in 14 minutes (`doc/notes/model.md`).
+40. **The first `make model` stopped in argparse ("--temp: expected one argument").** Cause: a
+    value that begins with a minus sign and is not a plain number (−40:125:5) is taken for an
+    option. Fix: the target passes `--temp=$(TEMP)`.
+41. **One `signoff sim` call naming both model and resolution ran the resolution bench once for
+    every sample (8 resolution runs in place of 2, for 2 temperatures and 3 samples).** Cause:
+    signoff runs every bench of a call under each sample condition. Fix: two calls, resolution with
+    `--samples 0`.
+42. **The known-μ decoder test was circular (review R20).** Its μ came from inverting the decoder's
+    own μ → T, so `u = mu` in place of `u = mu - mu_ref` passed every test. Fix: μ comes from the
+    twelve core points recorded by the constants' fit, and three hand values of μ → T are typed in.
+    On a scratch copy the mutation failed 15 tests.
+43. **tb compared the model's μ with the transistors' μ without checking that both took the same
+    sub-range (review R22).** Fix: the model converts in the transistors' range, and tb fails,
+    naming both ranges, when the model's own DECIDE differs. Checked by `tests/test_agreement.py`,
+    not by a tb run.
+39. **The trimmed error's mean was −1.1 °C at 125 °C at every corner, against a 3σ spread of about
+    0.65 °C (CI run of d035a9c).** Cause: the decoder constants had been fitted on 2026-12-20, before
+    the bias and the core's gates changed; at 125 °C the core's VBE0 now stands 3.3 mV above the
+    fitted table and its ΔVBE 137 µV below. Fix: model/fit_constants.py refitted them on the
+    extracted core at tt (core bench, twelve temperatures, one `signoff sim`), and the file records
+    the commit and the netlist it ran on. Decoding the same 960 model runs with the new constants
+    (their printed X at T and at 30 °C) gives means of −0.04 to +0.28 °C and a worst mean ± 3σ of
+    0.97 °C in place of 1.76 °C; the fit's own residual is 0.09 °C (0.03 °C before).
