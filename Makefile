@@ -18,9 +18,12 @@ tb:
 wake iact ipd resolution ota1_pm:
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --at temp=$(TEMP)
 
-# TEMP=a:b:c gives the model's error curve from a to c in steps of b
+# the model's error curve: TEMP=start:stop:step, SAMPLES mismatch samples a temperature (40 if unset),
+# runs in OUT (build/model_curve/CORNER if unset)
+model: TEMP = -40:125:5
 model:
-	$(PYTHON) benches/model_curve.py --corner $(CORNER) --temp $(TEMP)
+	$(PYTHON) benches/model_curve.py --corner $(CORNER) --temp=$(TEMP) $(if $(SAMPLES),--samples $(SAMPLES)) \
+	    $(if $(OUT),--out $(OUT))
 
 # any bench: make sim BENCH=core CORNER=ss TEMP=-40
 sim:

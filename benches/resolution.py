@@ -2,20 +2,16 @@
 # =============================================================================
 # resolution.py  estimated rms temperature noise of one conversion
 # =============================================================================
-"""ngspice devices are silent in transient, so no noisy conversion is simulated. The .noise spectra of
-the nodes the loop samples are carried through the sampling instants and the decimation weights here,
-with every term written as an equivalent dVBE error v_n (int1) or int2 step error dy2_n:
-
-    dX = (k / VBE0) sum w_n v_n / sum w
-    dX = sum dy2_n / (c g sum w),  c = C2in / Cint2,  g = 2 Cfb VBE0 / Cint1 = VBE0 / 4
+"""ngspice devices are silent in transient, so no noisy conversion is simulated. The bench takes the
+.noise spectra of the nodes the loop samples, and namib.noise carries them through the sampling
+instants and the decimation weights.
 """
-import math
 import os
 import re
 import subprocess
 import sys
 
-# one thread, because the cores are shared and the sums below are FFTs
+# one thread, because the cores are shared and the noise sums are FFTs
 for _v in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(_v, "1")
 
@@ -23,22 +19,7 @@ import numpy as np  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
-from namib import decoder, modulator, sequences as seq  # noqa: E402
-
-KB = 1.380649e-23
-CU = 250e-15                      # unit MIM capacitor (nominal; the cap corner moves it by a few %)
-CS = 12 * CU                      # sampling capacitor, a side
-CFB = {False: 2 * CU, True: 4 * CU}
-CTOP = 16 * CU                    # all of Cs, Cfb (k1 pair) and the k2 pair hang on the top-plate node
-CINT1 = {False: 16 * CU, True: 32 * CU}
-C2IN = 1 * CU
-CINT2 = 4 * CU
-T_SLOT = 1.5625e-6
-T_CYC = 16 * T_SLOT               # 25 us, fs = 40 kHz
-T_P1_END = 7 * T_SLOT             # p1 (top-plate switches of int1, int2 output caps) opens at the end of slot 6
-T_P2_END = 15 * T_SLOT            # p2 opens at the end of slot 14
-F_LO = 0.1                        # lowest frequency of the 1/f integrals (10 s of observation)
-F_HI_FINE = 20 / T_CYC            # fine grid up to 20 fs
+from namib import noise  # noqa: E402
 
 DECK = r"""* resolution: noise spectra of what the modulator samples (written by benches/resolution.py)
 .include {header}
@@ -198,7 +179,7 @@ def write_deck(run_dir):
         spec_plot = f"noise{2 * k + 1}"
         if stem == "core_dv":
             # per-device contributions (the trailing 1 asks for them), grouped by how DEM and swap move them
-            noises.append(f"noise {node} vnin dec 20 {F_LO} 1g 1")
+            noises.append(f"noise {node} vnin dec 20 {noise.F_LO} 1g 1")
             noises.append(f"setplot {spec_plot}")
             units, qa, qb = core_devices(os.environ["SIGNOFF_NETLIST"])
             noises.append("let su1 = " + GROUP_UNIT.format(units[0]) + "^2")
@@ -208,7 +189,7 @@ def write_deck(run_dir):
             noises.append("let srest = onoise_spectrum^2 - su1 - 8 * su8 - sqa - sqb")
             noises.append("wrdata core_groups.txt su1 su8 sqa sqb srest")
         else:
-            noises.append(f"noise {node} vnin dec 20 {F_LO} 1g")
+            noises.append(f"noise {node} vnin dec 20 {noise.F_LO} 1g")
         noises.append(f"wrdata {stem}.txt {spec_plot}.onoise_spectrum")
     deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                        demlines="\n".join(dem), noises="\n".join(noises))
@@ -269,71 +250,6 @@ def run_ngspice(run_dir, deck):
     return op, spectra
 
 
-M_FFT = 10000                     # fine grid: fs / M_FFT = 4 Hz steps, evaluated by FFT (the sums are periodic in fs)
-
-
-def _sums(times, coefs, f_log, m_fft):
-    """sum_n a_n exp(j 2 pi f t_n) on the log grid f_log and on the FFT grid f = m fs / M_FFT (m in m_fft).
-    The instants are t_n = cycle_n T_CYC + tau (a few phase offsets tau), so each offset's sum is a polynomial
-    in exp(j 2 pi f T_CYC), periodic in f with period fs."""
-    tau_all = np.round(np.mod(times, T_CYC), 12)
-    out_log = np.zeros(f_log.size, complex)
-    out_fft = np.zeros(m_fft.size, complex)
-    f_fft = m_fft / (M_FFT * T_CYC)
-    for tau in np.unique(tau_all):
-        sel = tau_all == tau
-        cyc = np.rint((times[sel] - tau) / T_CYC).astype(int)
-        a = np.zeros(cyc.max() + 1)
-        np.add.at(a, cyc, coefs[sel])
-        nn = np.arange(a.size)
-        p_log = np.exp(2j * np.pi * np.outer(f_log * T_CYC, nn)) @ a
-        p_per = np.fft.ifft(a, M_FFT) * M_FFT              # sum_n a_n exp(+j 2 pi m n / M)
-        out_log += np.exp(2j * np.pi * f_log * tau) * p_log
-        out_fft += np.exp(2j * np.pi * f_fft * tau) * p_per[np.mod(m_fft, M_FFT)]
-    return out_log, out_fft
-
-
-def sampled_var(freq, psd, times, coefs, coefs_b=None, psd_b=None):
-    """var(sum_n a_n v(t_n)) for a stationary noise of one-sided PSD psd(freq) (V^2/Hz):
-
-        integral S(f) |sum_n a_n exp(j 2 pi f t_n)|^2 df
-
-    on a fine grid up to 20 fs, and above it with |.|^2 replaced by its mean sum(a_n^2). The chopped
-    OTA1 gets a_n = w_n chop_n, whose sum and first moment vanish, so its 1/f noise drops out.
-
-    With coefs_b and psd_b: one source that reaches the sampled node with the density psd in one role
-    (coefficients coefs) and psd_b in the other (coefs_b), e.g. a unit current source steered by DEM
-    between the 1-unit and the 8-unit BJT: a_n(f) = coefs_n + sqrt(psd_b / psd)(f) coefs_b_n."""
-    times = np.asarray(times, float)
-    coefs = np.asarray(coefs, float)
-    lf, lp = np.log(freq), np.log(psd)
-
-    def s_of(f):
-        return np.exp(np.interp(np.log(f), lf, lp))
-
-    def r_of(f):
-        return np.exp(0.5 * (np.interp(np.log(f), lf, np.log(psd_b)) - np.interp(np.log(f), lf, lp)))
-
-    f_lo = max(F_LO, freq[0])
-    df = 1.0 / (M_FFT * T_CYC)
-    m0 = int(math.ceil(200.0 / df))
-    m_fft = np.arange(m0, int(F_HI_FINE / df) + 1)
-    f_log = np.logspace(math.log10(f_lo), math.log10(m0 * df), 600)[:-1]
-    f = np.concatenate([f_log, m_fft * df])
-    a_log, a_fft = _sums(times, coefs, f_log, m_fft)
-    amp = np.concatenate([a_log, a_fft])
-    if coefs_b is not None:
-        b_log, b_fft = _sums(times, np.asarray(coefs_b, float), f_log, m_fft)
-        amp = amp + r_of(f) * np.concatenate([b_log, b_fft])
-    var_fine = np.trapezoid(s_of(f) * np.abs(amp) ** 2, f)
-    f_hi = f[-1]
-    fh = np.concatenate([[f_hi], freq[freq > f_hi]])
-    var_tail = np.sum(coefs ** 2) * np.trapezoid(s_of(fh), fh)
-    if coefs_b is not None:
-        var_tail += np.sum(np.asarray(coefs_b, float) ** 2) * np.trapezoid(s_of(fh) * r_of(fh) ** 2, fh)
-    return var_fine + var_tail
-
-
 def main():
     run_dir = os.environ.get("SIGNOFF_DIR")
     if not run_dir or not os.path.isdir(run_dir):
@@ -342,7 +258,6 @@ def main():
         if not os.path.exists(os.environ.get(v, "")):
             fail(f"{v} is not set or missing")
     temp_c = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    kt = KB * (temp_c + 273.15)
 
     deck = write_deck(run_dir)
     op, sp = run_ngspice(run_dir, deck)
@@ -357,124 +272,12 @@ def main():
     if not (0.02 < dvbe < 0.12 and 0.3 < vbe0 < 0.9):
         fail(f"core operating point out of range: dVBE = {dvbe}, VBE0 = {vbe0}")
 
-    # ---- the run's conversion: range, X and dT/dX ----------------------------
-    prm = modulator.LoopParams()
-    conv = modulator.run(np.full(18, dvbe), np.full(18, vbe0), prm)
-    k2 = conv.k2
-    x_run = modulator.ideal_x(np.full(18, dvbe), np.full(18, vbe0), k2, prm)
-    k = decoder.K_RANGE[k2]
-    h = 1e-5
-    dtdx = (decoder.decode_x(x_run + h, k2) - decoder.decode_x(x_run - h, k2)) / (2 * h)
-    if not (np.isfinite(dtdx) and dtdx > 0):
-        fail(f"decoder slope dT/dX not positive: {dtdx}")
-
-    n = np.arange(seq.N_CONV)
-    w = seq.WEIGHTS.astype(float)
-    sw = float(seq.SUM_W)
-    chop = np.where(seq.CHOP == 1, 1.0, -1.0)
-    to_x = k / (vbe0 * sw)              # X error per (sum of w_n v_n), v_n an equivalent dVBE error
-    to_mk = dtdx * 1e3                  # mK per unit of X
-    sw2 = float(np.sum(w ** 2))
-
-    # ---- kT/C of int1's switched capacitors ----------------------------------
-    # Bottom-plate sampling freezes the top-plate charge (16 Cu, switched every cycle whatever fb) at
-    # the end of p1 and of p2, so v_n has the variance kT Ctop / Cs^2.
-    def ktc_mk_of(c):
-        v_var = kt * c / CS ** 2
-        return math.sqrt(v_var * sw2) * to_x * to_mk
-    ktc_cs = ktc_mk_of(CS)
-    ktc_cfb = ktc_mk_of(CTOP - CS)
-    ktc = math.hypot(ktc_cs, ktc_cfb)
-    ktc_v_uv = math.sqrt(kt * CTOP / CS ** 2) * 1e6
-
-    # ---- core noise as the Cs bottom plates take it --------------------------
-    # v_n = (dv(t1) + dv(t2)) / 2 in the cycle's DEM state. The spectrum of one state is split by device,
-    # and each group gets its own sequence. A unit source has the coefficient -1 while the pointer puts
-    # it into the 1-unit BJT and +sqrt(su8/su1) otherwise, QA and QB swap roles with swp, and the rest
-    # (gates, and the bias, which cancels in dVBE) is unmodulated.
-    t1 = n * T_CYC + T_P1_END
-    t2 = n * T_CYC + T_P2_END
-    tt12 = np.concatenate([t1, t2])
-    ww = np.concatenate([w, w]) / 2
-    ptr2 = np.concatenate([seq.PTR, seq.PTR])
-    swp2 = np.concatenate([seq.SWP, seq.SWP])
-    fg, g = sp["core_groups"]
-    var_units = 0.0
-    for unit in range(9):
-        role1 = ptr2 == unit
-        var_units += sampled_var(fg, g["su1"], tt12, -ww * role1, ww * ~role1, g["su8"])
-    var_bjt = (sampled_var(fg, g["sqa"], tt12, -ww * (swp2 == 0), ww * (swp2 == 1), g["sqb"])
-               + sampled_var(fg, g["sqa"], tt12, -ww * (swp2 == 1), ww * (swp2 == 0), g["sqb"]))
-    var_rest = sampled_var(fg, g["srest"], tt12, ww)
-    var_dv = var_units + var_bjt + var_rest
-    # DAC level vbe0 on the cycles whose bit is 1, unmodulated and independent of the dVBE noise
-    bits2 = np.concatenate([conv.bits, conv.bits]).astype(float)
-    f, s = sp["core_v0"]
-    var_v0 = sampled_var(f, s, tt12, ww * bits2 / k)
-    core_dv = math.sqrt(var_dv) * to_x * to_mk
-    core_units = math.sqrt(var_units) * to_x * to_mk
-    core_bjt = math.sqrt(var_bjt) * to_x * to_mk
-    core_rest = math.sqrt(var_rest) * to_x * to_mk
-    core_nodem = math.sqrt(sampled_var(*sp["core_dv"], tt12, ww)) * to_x * to_mk
-    core_dac = math.sqrt(var_v0) * to_x * to_mk
-    core = math.hypot(core_dv, core_dac)
-    f, s = sp["core_dv"]
-    core_dv_rms_uv = math.sqrt(np.trapezoid(s, f)) * 1e6
-
-    # ---- OTA1: Ctop v_vg left on the top plate when p2 opens -----------------
-    # v_vg is the .noise of the closed integrating loop, which band-limits it.
-    rng = "k2" if k2 else "k1"
-    f, s = sp[f"ota1_vg_{rng}"]
-    g_ota1 = CTOP / (2 * CS)
-    var_o1 = sampled_var(f, s, t2, w * chop * g_ota1)
-    ota1 = math.sqrt(var_o1) * to_x * to_mk
-    var_o1_nc = sampled_var(f, s, t2, w * g_ota1)
-    ota1_nochop = math.sqrt(var_o1_nc) * to_x * to_mk
-    ota1_vg_rms_uv = math.sqrt(np.trapezoid(s, f)) * 1e6
-
-    # ---- int2: step errors dy2_n, weight 1 every cycle -----------------------
-    #  (a) OTA2's virtual ground when p1 opens, dy2 = c v_vg2
-    #  (b) OTA1's output sampled by C2in when p2 opens, chopped
-    #  (c) kT/C of C2in, both phases and sides, var dy2 = 4 kT C2in / Cint2^2
-    c2 = C2IN / CINT2
-    g1 = 2 * CFB[k2] * vbe0 / CINT1[k2]
-    to_x2 = 1.0 / (c2 * g1 * sw)
-    ones = np.ones(seq.N_CONV)
-    f, s = sp["ota2_vg"]
-    var_a = sampled_var(f, s, t1, ones * c2)
-    f, s = sp[f"ota1_out_{rng}"]
-    var_b = sampled_var(f, s, t2, chop * c2)
-    var_c = seq.N_CONV * 4 * kt * C2IN / CINT2 ** 2
-    ota2 = math.sqrt(var_a + var_b + var_c) * to_x2 * to_mk
-    ota2_own = math.sqrt(var_a) * to_x2 * to_mk
-
-    # ---- quantisation: the loop over a fine sweep of X -----------------------
-    errs = []
-    for sc in np.linspace(0.99, 1.01, 401):
-        dv = np.full(18, dvbe * sc)
-        v0 = np.full(18, vbe0)
-        cv = modulator.run(dv, v0, prm, force_k2=k2)
-        errs.append(cv.x - modulator.ideal_x(dv, v0, k2, prm))
-    errs = np.asarray(errs)
-    quant = float(np.sqrt(np.mean(errs ** 2))) * to_mk
-    quant_max = float(np.max(np.abs(errs))) * to_mk
-
-    # ---- totals --------------------------------------------------------------
-    noise = math.sqrt(ktc ** 2 + core ** 2 + ota1 ** 2 + ota2 ** 2)
-    total = math.hypot(noise, quant)
-
-    figs = [
-        ("res_est_mk", total), ("res_noise_mk", noise),
-        ("ktc_mk", ktc), ("core_mk", core), ("ota1_mk", ota1), ("ota2_mk", ota2), ("quant_mk", quant),
-        ("ktc_cs_mk", ktc_cs), ("ktc_cfb_mk", ktc_cfb), ("core_dvbe_mk", core_dv), ("core_dac_mk", core_dac),
-        ("core_units_mk", core_units), ("core_bjt_mk", core_bjt), ("core_rest_mk", core_rest),
-        ("core_nodem_mk", core_nodem),
-        ("ota1_nochop_mk", ota1_nochop), ("ota2_own_mk", ota2_own), ("quant_max_mk", quant_max),
-        ("x_run", x_run), ("k2", int(k2)), ("dtdx_c", dtdx), ("lsb_mk", to_mk / sw),
-        ("dvbe_mv", dvbe * 1e3), ("vbe0_v", vbe0),
-        ("ktc_v_uv", ktc_v_uv), ("core_dv_rms_uv", core_dv_rms_uv), ("ota1_vg_rms_uv", ota1_vg_rms_uv),
-        ("ocm1_mv", op["op_ocm1"] * 1e3), ("ocm3_mv", op["op_ocm3"] * 1e3),
-    ]
+    # estimate and figures
+    try:
+        figs = noise.estimate(temp_c, dvbe, vbe0, sp)
+    except ValueError as e:
+        fail(str(e))
+    figs += [("ocm1_mv", op["op_ocm1"] * 1e3), ("ocm3_mv", op["op_ocm3"] * 1e3)]
     for name, val in figs:
         if not np.isfinite(val):
             fail(f"{name} is not finite")

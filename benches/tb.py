@@ -14,7 +14,7 @@ ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
 from namib import sequences as seq  # noqa: E402
-from namib import blocks, decoder, modulator  # noqa: E402
+from namib import agreement, blocks, decoder  # noqa: E402
 from gen_ctrl_cosim import NAMES  # noqa: E402
 import cosim  # noqa: E402
 from cosim import TCLK, T_PD, BenchError, env  # noqa: E402
@@ -93,11 +93,21 @@ def main():
         t0 = time.time()
         cosim.compile_ctrl(d)
         net_tb, n_inert = cosim.drop_inert(net, d)
-        # reltol 1e-3: the same D word as 1e-4 at tt 27, ss -40 and ff 125 C in 30 % less time
-        deck = cosim.macro_deck("tb: namib-sense, one DECIDE and one CONVERT, controller co-simulated",
-                                hdr, net_tb, NAMES, control(vddd), reltol=1e-3)
         need = ["t_busy_s", "t_valid_s", "bit_k"] + [f"bit_d{i}" for i in range(14)]
-        log, vals = cosim.run_deck(d, "tb", deck, need)
+        # reltol 1e-3: the same D word as 1e-4 at tt 27, ss -40 and ff 125 C in 30 % less time.
+        # Sine clock: no breakpoint at each clock edge (benches/lib/cosim.py). A run that meets
+        # "time reversal in Icarus Shim VPI" is repeated once with the pulse clock.
+        for runs, clock in enumerate(("sine", "pulse"), 1):
+            deck = cosim.macro_deck("tb: namib-sense, one DECIDE and one CONVERT, controller co-simulated",
+                                    hdr, net_tb, NAMES, control(vddd), reltol=1e-3, clock=clock)
+            try:
+                log, vals = cosim.run_deck(d, "tb", deck, need)
+                break
+            except BenchError as e:
+                if "time reversal" in str(e) and runs == 1:
+                    print(f"tb: the {clock} clock's run hit a time reversal; repeated", file=sys.stderr)
+                    continue
+                raise
     except BenchError as e:
         fail(str(e))
     t_sim = time.time() - t0
@@ -145,12 +155,14 @@ def main():
     prm = blocks.loop_params(res.run)
     if inserted:
         prm = replace(prm, v_cmp=prm.v_cmp + C_SUM_CU * OS_CMP)
-    conv_m = modulator.run(res.run.dvbe, res.run.vbe0, prm)
+    # the model converts in the transistors' range; its own decision is checked at the end
+    conv_m, k2_model = agreement.model_conversion(res.run.dvbe, res.run.vbe0, prm, k2)
     mu_m = decoder.x_to_mu(conv_m.x, conv_m.k2, c.alpha0, c.alpha0)
     t_model = time.time() - t1
 
-    # figures, then the check that D is the weighted sum of the DAC's bitstream
+    # figures, then the checks: D against the DAC's bitstream, and the model's own sub-range
     print(f"tb_inert_dropped = {n_inert}")
+    print(f"tb_runs = {runs}")
     print(f"d_word = {dword}")
     print(f"d_bitstream = {d_bits}")
     print(f"bits_match = {1 if d_bits == dword else 0}")
@@ -159,7 +171,8 @@ def main():
     print(f"mu = {mu:.6f}")
     print(f"temp_c = {temp_c:.3f}")
     print(f"temp_err_c = {temp_c - temp:.3f}")
-    print(f"krange_model = {int(conv_m.k2)}")
+    print(f"krange_model = {int(k2_model)}")
+    print(f"y1_decide_model_v = {conv_m.y1_decide:.6f}")
     print(f"x_model = {conv_m.x:.6f}")
     print(f"mu_model = {mu_m:.6f}")
     print(f"mu_model_err = {abs(mu_m - mu):.6f}")
@@ -172,6 +185,9 @@ def main():
     print(f"tb_model_s = {t_model:.1f}")
     if d_bits != dword:
         fail(f"D = {dword} but the DAC's bitstream weighs {d_bits}")
+    mismatch = agreement.range_mismatch(k2, k2_model, conv_m.y1_decide)
+    if mismatch:
+        fail(mismatch)
 
 
 if __name__ == "__main__":

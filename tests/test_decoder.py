@@ -1,6 +1,8 @@
 # =============================================================================
 # test_decoder.py  decoder, trim, sequences and behavioural loop
 # =============================================================================
+import json
+
 import numpy as np
 import pytest
 
@@ -19,20 +21,39 @@ def _bits_for_d(d_target):
     return bits
 
 
-@pytest.mark.parametrize("t_true,k2", [(-40.0, False), (27.0, False), (60.0, False), (100.0, True), (125.0, True)])
-def test_known_mu_decodes_to_known_temperature(t_true, k2):
-    """A synthetic weighted bitstream with a known mu must decode to its known temperature."""
+def _fit_points():
+    """The constants' fit's own recorded core points: (temperature, dVBE, VBE0)."""
+    with open(decoder._CONST_PATH) as f:
+        js = json.load(f)
+    return list(zip(js["temps_c"], js["dvbe_v"], js["vbe0_v"])), js["fit_residual_max_c"]
+
+
+FIT_POINTS, FIT_RESIDUAL_C = _fit_points()
+
+
+@pytest.mark.parametrize("t_true,dvbe,vbe0", FIT_POINTS)
+def test_known_mu_decodes_to_known_temperature(t_true, dvbe, vbe0):
+    """A synthetic weighted bitstream with a known mu must decode to its known temperature. mu comes
+    from a recorded core point, never from the decoder, and the known temperature is that point's."""
     c = decoder.load_constants()
-    mu = trim.mu_for_t(t_true, c)
-    k = decoder.K_RANGE[k2]
-    x = k * mu / (c.alpha0 * (1 - mu))      # inverse of mu = alpha0 X / (alpha0 X + k)
+    mu = c.alpha0 * dvbe / (c.alpha0 * dvbe + vbe0)
+    k2 = 6.0 * dvbe / vbe0 > 0.75                   # the range DECIDE would choose
+    k = 3.0 if k2 else 6.0
+    x = k * mu / (c.alpha0 * (1.0 - mu))            # = k dVBE / VBE0
     d = int(round(x * seq.SUM_W))
     bits = _bits_for_d(d)
     assert decoder.bits_to_d(bits) == d
-    t = decoder.decode_bits(bits, k2)
-    # one LSB of X is the only error: dT/dX * 1/13203
-    dt_dx = (decoder.decode_x(x + 1e-4, k2) - decoder.decode_x(x - 1e-4, k2)) / 2e-4
-    assert abs(t - t_true) <= abs(dt_dx) / seq.SUM_W + 1e-9
+    # the fit's residual, and half an LSB of X (below 0.02 C: dT/dX stays under 460 C)
+    assert abs(decoder.decode_bits(bits, k2) - t_true) <= FIT_RESIDUAL_C + 0.02
+
+
+# T = 700 mu - 270 + 0.5 u^2 + 10 u^3, u = mu - 0.44, worked out by hand
+HAND = decoder.Constants(alpha0=8.0, a=700.0, b=-270.0, corr=(0.5, 10.0), mu_ref=0.44)
+
+
+@pytest.mark.parametrize("mu,t_hand", [(0.30, -60.01764), (0.44, 38.0), (0.60, 150.05376)])
+def test_mu_to_t_against_hand_values(mu, t_hand):
+    assert decoder.mu_to_t(mu, HAND) == pytest.approx(t_hand, abs=1e-9)
 
 
 def test_worst_point_found_in_both_orders():

@@ -351,7 +351,7 @@ the failures met at the level of the macro, the controller and the benches.
     sub-range (review R22).** Fix: the model converts in the transistors' range, and tb fails,
     naming both ranges, when the model's own DECIDE differs. Checked by `tests/test_agreement.py`,
     not by a tb run.
-39. **The trimmed error's mean was −1.1 °C at 125 °C at every corner, against a 3σ spread of about
+44. **The trimmed error's mean was −1.1 °C at 125 °C at every corner, against a 3σ spread of about
     0.65 °C (CI run of d035a9c).** Cause: the decoder constants had been fitted on 2026-12-20, before
     the bias and the core's gates changed; at 125 °C the core's VBE0 now stands 3.3 mV above the
     fitted table and its ΔVBE 137 µV below. Fix: model/fit_constants.py refitted them on the
@@ -359,3 +359,9 @@ the failures met at the level of the macro, the controller and the benches.
     the commit and the netlist it ran on. Decoding the same 960 model runs with the new constants
     (their printed X at T and at 30 °C) gives means of −0.04 to +0.28 °C and a worst mean ± 3σ of
     0.97 °C in place of 1.76 °C; the fit's own residual is 0.09 °C (0.03 °C before).
+45. **The first 34-point curve at tt mixed two sets of decoder constants (make model,
+    2026-12-21).** Cause: `constants.json` was refitted 2 minutes into the run, and every model run
+    reads it when it decodes, so the points up to 50 °C were decoded with the old constants and the
+    rest with the new ones. Fix: `benches/model_curve.py` reads the constants before and after its
+    runs, names their date in its output, and fails when they differ. The curve was then run again
+    on one set (`doc/notes/model.md`).

@@ -81,6 +81,70 @@ LSB of X (≈ 0.03 °C).
 (signoff's own parallelism) on a shared machine; ~5.6 s of wall time per `signoff sim` call with
 one run. Under the 10 s budget with about 2× margin.
 
+## The error curve (`make model`)
+
+`make model CORNER=C TEMP=start:stop:step SAMPLES=N OUT=folder` runs `benches/model_curve.py`. The
+range is read as the specification writes it, so −40:125:5 gives 34 points (the stop is included
+when the steps land on it, and a list a,b,c is also accepted). An empty, one-point or malformed range,
+and fewer than two samples, are refused with exit 1 (`model/namib/curve.py`, `tests/test_curve.py`).
+For this target TEMP is −40:125:5 and SAMPLES is 40, as in the row, unless they are given. The script
+empties OUT (default `build/model_curve/CORNER`) and makes two `signoff sim` calls into it, one per
+bench, because one call runs every bench it names once for every sample:
+
+- `model --samples N` at every temperature. Each run is one mismatch sample, with its own α-trim
+  at 30 °C. The model_nominal row adds one nominal run a temperature, which is printed beside.
+- `resolution --samples 0` at every temperature (res_est_mk, nominal circuit).
+
+Each temperature gets one line with the mean and 3σ of the trimmed error, mean ± 3σ, the mean
+untrimmed error, the nominal trimmed error, the range the samples took, and res_est_mk. σ is the
+sample standard deviation (n − 1), as in signoff's 3sigma statistic: two ff 125 °C samples of an
+earlier run give exactly the bounds signoff printed for them (`tests/test_curve.py`). Then come the
+worst point (the bound farthest from zero, found by `trim.worst_point`) and the worst resolution. If a
+run gives no figure, or a signoff call exits non-zero, the target fails after printing the table.
+
+The following figures come from `make model CORNER=tt TEMP=-40:125:5 SAMPLES=3 OUT=build/h7d/curve_tt3`
+(2026-12-21, decoder constants of 2026-12-21 16:07 UTC, 136 model runs in 5 min 47 s and 34
+resolution runs in 7 min 26 s, two at a time). The table gives the row's temperatures and 30 °C, and
+all 34 points are in the run's output. Errors are in °C.
+
+| T °C | mean | 3σ | mean − 3σ | mean + 3σ | nominal | range | res_est mK |
+|---|---|---|---|---|---|---|---|
+| −40 | +0.094 | 0.182 | −0.088 | +0.276 | +0.100 | k1 | 25.85 |
+| −20 | +0.010 | 0.127 | −0.117 | +0.137 | −0.010 | k1 | 24.91 |
+| 0 | −0.029 | 0.090 | −0.119 | +0.061 | −0.037 | k1 | 24.24 |
+| 15 | +0.017 | 0.300 | −0.284 | +0.317 | −0.028 | k1 | 23.88 |
+| 30 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | k1 | 23.63 |
+| 50 | +0.026 | 0.083 | −0.058 | +0.109 | +0.063 | k1 | 23.68 |
+| 75 | +0.091 | 0.039 | +0.052 | +0.131 | +0.158 | k1 | 23.96 |
+| 100 | +0.133 | 0.368 | −0.235 | +0.501 | +0.234 | k2 | 25.12 |
+| 125 | +0.111 | 0.500 | −0.388 | +0.611 | +0.219 | k2 | 23.55 |
+
+The worst point is +0.750 °C (mean + 3σ) at 115 °C. signoff's own printout of the same call gave
+the same 0.7497 °C there for inaccuracy_trimmed. Every sample took k1 up to 85 °C and k2 from 90 °C.
+3σ is larger in k2 (0.26–0.59 °C from 90 to 125 °C) than in k1 (0.01–0.30 °C), which fits the
+untrimmed k2/k1 capacitor ratio found above. res_est_mk is 23.55–25.86 mK and is worst at 95 °C.
+It is above the stretch row's 25 mK from −40 to −25 °C and from 90 to 100 °C. With three samples, 3σ
+is only a rough figure. The row's 40 samples were not run here. An earlier run of the same command
+(`build/h7d/curve_tt`) is not used, because the constants were refitted while it ran.
+
+## Decoder tests and the sub-range in tb
+
+- Known μ (`tests/test_decoder.py`). μ = α0·dVBE/(α0·dVBE + VBE0) is computed in the test from each of
+  the twelve core points recorded in `constants.json` by the fit, and X = k·dVBE/VBE0 is turned into a
+  bitstream. The test then decodes it and compares the result with the point's temperature, with a
+  tolerance of the fit's residual plus 0.02 °C for half an LSB. Both versions of `constants.json`
+  seen on 2026-12-21 pass (largest error 0.040 and 0.095 °C, fit residual 0.030 and 0.091 °C).
+  Three μ → T values of a made-up set of constants, worked out by hand, are typed in as well. On a
+  scratch copy with `u = mu - c.mu_ref` changed to `u = mu`, 15 tests failed (all twelve fit points
+  and the three hand values), with either version of the constants.
+- The sub-range in tb. The model converts in the range that the transistors chose
+  (`namib.agreement.model_conversion`, with `force_k2`), so mu_model_err compares like with like.
+  `krange_model` is the model's own DECIDE, and `y1_decide_model_v` its int1 residue after DECIDE.
+  When the model's own decision differs, tb prints every figure and then fails with both ranges named
+  (`agreement.range_mismatch`). The logic is checked by `tests/test_agreement.py`, not by a tb run.
+  The model's block simulation does not yet carry the off sampling gates on vbe0/vbe1 (the other half
+  of R22).
+
 ## Failures met, with cause and fix
 
 1. **The first `signoff sim` call ran the whole row (3 corners × 8 temperatures × 40 samples would

@@ -3,6 +3,9 @@
 Bench: `benches/resolution.py` (command bench, cells bias, core, ota1, ota2), figure `resolution.res_est_mk`
 (rows `resolution` ≤ 50 mK, `resolution_stretch` ≤ 25 mK, every corner at −40, 27, 125 °C).
 It is an **estimate**: ngspice devices are silent in transient, so no noisy conversion is simulated.
+The bench writes the deck, runs ngspice and checks the operating point; the equations below (kT/C,
+the sampled `.noise` terms, quantisation, the decimation weights) are in `model/namib/noise.py`,
+which the bench calls with the spectra, and which `tests/test_noise.py` checks on synthetic spectra.
 Run: `signoff sim build/dev/resolution.toml resolution --corner C --at temp=T` (private configuration
 `dev-resolution`: the four cells and this bench); the same bench is declared in `signoff/namib.toml`.
 One ngspice session per run (op + 7 `.noise` analyses, sparse solver): about 15 s a run (ngspice ~13 s,
@@ -79,6 +82,12 @@ The row (≤ 50 mK) is met at all nine points. The stretch row (≤ 25 mK) is mi
 corner (25.8–26.7 mK), where quantisation is largest (X ≈ 0.357, 13–14 mK rms, 38 mK at worst): the noise
 alone is 20–23 mK everywhere. Per-cycle equivalents at tt 27 °C: kT/C 43 µV, core dVBE node 58 µV rms
 (0.1 Hz – 1 GHz), OTA1 virtual ground 71 µV rms; 1 LSB of X = 24 mK.
+
+After the equations moved into `model/namib/noise.py`, `signoff sim signoff/namib.toml resolution
+--corner tt` (−40, 27 and 125 °C, 2026-12-21) printed every figure with the same digits as the same
+command before the move: res_est_mk 25.850 / 23.479 / 23.049 mK at −40 / 27 / 125 °C (quant_mk 12.91 /
+7.54 / 8.94 mK). The table above comes from earlier runs, and gives 23.2 mK at tt 27 °C. The error
+curve (`make model`, `doc/notes/model.md`) runs this bench at every temperature of the curve.
 
 ## Failures met, with cause and fix
 
