@@ -52,6 +52,8 @@ echo "w_c21 = $&c21"
 echo "w_c22 = $&c22"
 echo "w_vc1 = $&vc1"
 echo "w_vc2 = $&vc2"
+linearize v(busy) v(xa.vcm) dv cm1 cm2
+wrdata wake_waves.txt v(busy) v(xa.vcm) dv cm1 cm2
 """
 
 

@@ -198,20 +198,20 @@ The first review of the plan found R1-R12, and the project's own second review o
      - the known-μ decoder test was circular
      - test against values the decoder did not make
      - pytest with the mutation ``u = mu``
-     - open: part of the model's completion, not built yet
+     - closed: the known-μ test takes μ from the twelve core points recorded with the constants, and three μ→T cases computed apart from the decoder are typed in; the mutation applied to a scratch copy failed 15 tests with the old and the refitted constants (design note 42)
    * - R21
      - B
      - ``make model TEMP=-40:125:5`` ran one temperature
      - read start:stop:step, refuse a one-point range, run its own simulations
      - ``make model TEMP=-40:125:5`` prints 34 points
-     - open: part of the model's completion, not built yet
+     - closed: ``make model CORNER=tt TEMP=-40:125:5 SAMPLES=3`` printed 34 points, mean and 3σ at each, worst +0.75 °C at 115 °C, resolution 23.6-25.9 mK (2026-12-21, doc/notes/model.md); an empty, one-point or malformed range exits 1
    * - R22
      - B
      - sampling-gate leakage not in the model; no check that model and transistors took the same
        range
      - off sampling gates in the model's block simulation; tb forces the model's range
      - ``model_agreement`` at ff 125 °C; tb fails on a range mismatch
-     - open: part of the model's completion, not built yet
+     - half closed: tb converts the model in the transistors' range and fails when the model's own decision differs (unit tests in tests/test_agreement.py); the model's block simulation does not yet carry the off sampling gates, so their leakage is still outside the model
    * - R23
      - B
      - comparator offset neither simulated nor modelled; no transistor run with inserted offsets
@@ -225,7 +225,7 @@ The first review of the plan found R1-R12, and the project's own second review o
      - stability of OTA1's gain-boost loops and both CMFB loops shown by no bench
      - step responses at every corner
      - ``ota_steps``: project rows on overshoot and settling
-     - open: the six rows are met at ff 125 °C (boost 3.5 % and 0.30 µs after the boost outputs got 200 fF, CMFB 0 % and 138 µs); at tt 27 °C and ss −40 °C the bench stops with OTA1's CM still falling from its start, so they are unmeasured there (pending; design notes 25, 26, 31)
+     - met at tt, ss and ff once the CM steps came after the start had settled (design note 38): boost overshoot at most 3.5 % and settling 1.27 µs, CMFB overshoot at most 1.6 % and settling 138 µs (ota_steps, signoff sim, 2026-12-21)
    * - R26
      - B
      - the controller's switched rail dipped 140-200 mV at each clock edge; unchecked at ss −40 °C
@@ -238,7 +238,7 @@ The first review of the plan found R1-R12, and the project's own second review o
      - the RTL bench never checked the range decision
      - check krange against the last DECIDE bit and the forced pattern
      - the mutation ``ksel_n = ~bs`` fails the RTL bench
-     - open: part of the controller's command bench, not built yet
+     - closed: ``ctrl_rtl`` (rows ctrl_bench and ctrl_reset) compares every output with a reference model and checks krange against the last DECIDE bit and the forced pattern; the mutation failed 14 checks (doc/notes/ctrl.md). No comment in rtl/ or tests/rtl/ gives 164 for a mirror pair's weight; doc/notes/modulator.md gives 163
    * - R25
      - C
      - house style: no banners, summary headers, review numbers in circuit files, two document

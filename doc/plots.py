@@ -3,7 +3,7 @@
 # =============================================================================
 """Run from the project root after `signoff run signoff/namib.toml`:
 
-    python3 doc/plots.py [RUN] [--iact-temps DIR --iact-commit SHA]
+    python3 doc/plots.py [RUN] [--iact-temps DIR --iact-commit SHA] [--wake DIR --wake-commit SHA]
 
 The arguments are those of doc/gen_datasheet.py. The PNG files are written into doc/.
 """
@@ -24,7 +24,6 @@ from gen_datasheet import (CORNERS, MODEL_TEMPS, SAMPLES, Folder, Run, RunError,
 OUT = "doc"
 DPI = 100
 COLOURS = {"tt": "#1f77b4", "ss": "#2ca02c", "ff": "#d62728"}
-WAVE_SUFFIXES = (".raw", ".txt", ".csv", ".dat")
 
 
 # =============================================================================
@@ -201,13 +200,41 @@ def plot_current(run, extra):
 # Wake-up waveform
 # =============================================================================
 
-def wake_waveforms(run):
-    """Waveform files kept in the wake runs' folders (none are kept by the present bench)."""
-    found = []
-    for name in run.runs("wake"):
-        folder = os.path.join(run.out, "spec", "wake", name)
-        found += [os.path.join(folder, f) for f in os.listdir(folder) if f.endswith(WAVE_SUFFIXES)]
-    return found
+WAKE_TEMPS = (-40, 125)
+
+
+def plot_wake(folder, label):
+    """vcm, dVBE and both integrators' output common modes from pd release, at each corner and
+    temperature of the wake row; busy's rise marks the first conversion's start."""
+    fig, axes = plt.subplots(2, 2, figsize=(9.0, 5.2), sharex=True)
+    panels = [("vcm (V)", 2, 1.0), ("ΔVBE (mV)", 3, 1e3), ("OTA1 output CM (V)", 4, 1.0),
+              ("OTA2 output CM (V)", 5, 1.0)]
+    busy_at = []
+    for corner in CORNERS:
+        for temp, style in zip(WAKE_TEMPS, ("-", "--")):
+            path = os.path.join(folder.run_dir("wake", corner, temp), "wake_waves.txt")
+            need_file(path)
+            data = np.loadtxt(path)
+            if data.ndim != 2 or data.shape[1] != 10:
+                raise RunError(f"{path}: expected 5 waveforms, found {data.shape}")
+            t_busy = folder.get("wake", "t_busy_us", corner, temp)
+            busy_at.append(t_busy)
+            t = data[:, 0] * 1e6
+            busy = data[:, 1]
+            t_pd = t[np.argmax(busy > busy.max() / 2)] - t_busy
+            for ax, (name, col, scale) in zip(axes.flat, panels):
+                ax.plot(t - t_pd, data[:, 2 * col - 1] * scale, color=COLOURS[corner], ls=style, lw=1.0,
+                        label=f"{corner} {temp:g} °C")
+    for ax, (name, _, _) in zip(axes.flat, panels):
+        ax.set_ylabel(name)
+        ax.grid(alpha=0.3)
+    for ax in axes[1]:
+        ax.set_xlabel("Time from pd release (µs)")
+    axes[0][0].legend(fontsize=7, ncol=2)
+    fig.suptitle(f"Wake-up from a zero state; busy rises {min(busy_at):.1f} to {max(busy_at):.1f} µs after "
+                 "pd release", fontsize=10)
+    fig.tight_layout(rect=(0, 0.05, 1, 1))
+    return save(fig, "wakeup.png", f"{label}; bench wake, whole macro on transistors, extracted core")
 
 
 def main():
@@ -215,9 +242,13 @@ def main():
     parser.add_argument("run", nargs="?", default="build/signoff/namib")
     parser.add_argument("--iact-temps", help="--out folder of a signoff sim of iact at other temperatures")
     parser.add_argument("--iact-commit", help="the commit that the --iact-temps run was made at")
+    parser.add_argument("--wake", help="--out folder of a signoff sim of wake that kept its waveforms")
+    parser.add_argument("--wake-commit", help="the commit that the --wake run was made at")
     args = parser.parse_args()
     if bool(args.iact_temps) != bool(args.iact_commit):
         parser.error("--iact-temps and --iact-commit go together")
+    if bool(args.wake) != bool(args.wake_commit):
+        parser.error("--wake and --wake-commit go together")
     try:
         run = Run(args.run)
         extra = (Folder(args.iact_temps), args.iact_commit) if args.iact_temps else None
@@ -225,10 +256,10 @@ def main():
         plot_untrimmed(run)
         plot_resolution(run)
         plot_current(run, extra)
-        waves = wake_waveforms(run)
-        if waves:
-            raise RunError(f"wake waveforms found ({waves[0]}) but no plot reads them yet")
-        print("plots: the wake runs keep no waveforms, so no wake-up plot is written")
+        if args.wake:
+            plot_wake(Folder(args.wake), f"signoff sim of wake, commit {args.wake_commit}")
+        else:
+            plot_wake(run, run_label(run))
     except RunError as e:
         sys.exit(f"plots: {e}")
 

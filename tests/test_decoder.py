@@ -47,7 +47,7 @@ def test_known_mu_decodes_to_known_temperature(t_true, dvbe, vbe0):
     assert abs(decoder.decode_bits(bits, k2) - t_true) <= FIT_RESIDUAL_C + 0.02
 
 
-# T = 700 mu - 270 + 0.5 u^2 + 10 u^3, u = mu - 0.44, worked out by hand
+# T = 700 mu - 270 + 0.5 u^2 + 10 u^3, u = mu - 0.44, computed from this formula apart from the decoder
 HAND = decoder.Constants(alpha0=8.0, a=700.0, b=-270.0, corr=(0.5, 10.0), mu_ref=0.44)
 
 

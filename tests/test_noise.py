@@ -29,7 +29,7 @@ def test_chopping_removes_flicker_noise():
 
 
 def test_ktc_of_the_top_plate_at_27c():
-    """sqrt(kT Ctop) / Cs with Ctop = 4 pF and Cs = 3 pF at 300.15 K: 42.92 uV, worked out by hand."""
+    """sqrt(kT Ctop) / Cs with Ctop = 4 pF and Cs = 3 pF at 300.15 K: 42.92 uV, computed apart from the model."""
     sc = noise.scale_of(0.055, 0.616)
     terms = noise.ktc_terms(27.0, sc)
     assert terms["ktc_v_uv"] == pytest.approx(42.92, abs=0.01)

@@ -3,15 +3,16 @@
 namib-sense is a BJT temperature-sensor hard macro for industrial and automotive SoCs on IHP SG13G2.
 It reads out X = k·ΔVBE/VBE0 from a core of npn13G2 transistors with dynamic element matching, through
 a second-order switched-capacitor incremental delta-sigma modulator (fs = 40 kHz, 162 cycles a
-conversion, sub-ranging k1 = 6 below about 75 °C and k2 = 3 above), and decodes it in software to a
+conversion, sub-ranging k1 = 6 below about 85-90 °C and k2 = 3 above), and decodes it in software to a
 temperature. Target: ±2.0 °C (3σ) after a one-point trim from −40 to 125 °C, at most 10 µA from
 1.08–1.32 V, with a power-down pin and a specified wake-up.
 
 Every block is on transistors. The core (the npn13G2 array, its DEM and sense gates and the unit
 sources) is drawn, passes DRC and LVS, and the rows that list it simulate its extraction
 (capacitance only). The controller is co-simulated from its RTL in the whole-macro benches and runs
-on transistors in the current and rail benches. What is not met or not built yet is listed in
-`signoff/pending`; the controller's OpenROAD flow and the datasheet are among it.
+on transistors in the current and rail benches, and it is placed and routed by the kit's OpenROAD
+flow with its timing closed at the slow and fast corners. The datasheet is `doc/datasheet.md`. What
+is not met or not built yet is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -107,8 +108,11 @@ core busy, close to its 30-minute limit (signoff/pending: ci_bench_time).
 
 Other targets: `make wake|iact|ipd|resolution|ota1_pm CORNER=.. TEMP=..`, `make sim BENCH=core`,
 `make pex CORNER=.. TEMP=..` (tb and the model on the extracted core),
-`make model CORNER=.. TEMP=a:b:c` (the model's error curve), `make ctrl` (synthesis and the
-controller's transistor netlist), `make constants` (the decoder constants, fitted at tt).
+`make model CORNER=.. TEMP=start:stop:step SAMPLES=n` (the model's error curve: mean and 3σ over
+the mismatch samples and the resolution at each temperature), `make flow` (the controller through
+the kit's ORFS flow), `make ctrl` (synthesis and the controller's transistor netlist), `make
+constants` (the decoder constants, fitted on the extracted core at tt). `python3 doc/gen_datasheet.py
+RUN` and `python3 doc/plots.py RUN` rebuild the datasheet's tables and plots from a signoff run.
 
 ### Tools the project needs
 
@@ -119,9 +123,10 @@ controller's transistor netlist), `make constants` (the decoder constants, fitte
   **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending
   list (`signoff/pending`), which CI prints.
 - ngspice 45 (with XSPICE `d_cosim` and Icarus's `ivlng`), Icarus Verilog, Yosys with `read_slang`,
-  KLayout (the kit's PCells and DRC decks) and Magic (the extraction that signoff runs),
-  the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest (`requirements.txt`;
-  `.ci/run` installs them).
+  OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (its ihp-sg13g2 platform), KLayout (the
+  kit's PCells and DRC decks) and Magic (the extraction that signoff runs), the IHP SG13G2 kit under
+  `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest (`requirements.txt`; `.ci/run`
+  installs them).
 
 ## Pins and interface
 
@@ -175,7 +180,10 @@ next 4.1 ms. The last result is lost in power-down.
 ## Repository
 
 `spice/` blocks (leaves bias, core, ota1, ota2, cmp; parents modulator, namib_sense; namib_ctrl,
-generated) · `layout/` the drawn core (klayout.db script, plot, extraction fix-up) · `rtl/` controller · `flow/` synthesis and netlist generator · `benches/` decks and bench
-scripts · `model/namib/` Python model, decoder, trim · `tests/` pytest and the RTL bench · `signoff/`
-configurations (namib, core), locked limits, pending list · `doc/` design notes, block notes, the
-review table `doc/design_review.rst`, the core's layout plot · `Makefile` · `.ci/run`.
+generated) · `layout/` the drawn core (klayout.db script, plot, extraction fix-up) · `rtl/`
+controller · `flow/` synthesis, netlist generator and the ORFS configuration (`flow/orfs.sh`) ·
+`benches/` decks and bench scripts · `model/` the Python model, decoder, trim and noise
+(`model/namib/`), the decoder fit and the nodeset generator · `tests/` pytest, the RTL bench and its
+reference model, the planted faults · `signoff/` configurations (namib, core), locked limits,
+pending list · `doc/` the datasheet with its generator and plots, design notes, block notes, the
+review table `doc/design_review.rst` · `Makefile` · `.ci/run`.

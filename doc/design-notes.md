@@ -345,8 +345,8 @@ the failures met at the level of the macro, the controller and the benches.
     `--samples 0`.
 42. **The known-μ decoder test was circular (review R20).** Its μ came from inverting the decoder's
     own μ → T, so `u = mu` in place of `u = mu - mu_ref` passed every test. Fix: μ comes from the
-    twelve core points recorded by the constants' fit, and three hand values of μ → T are typed in.
-    On a scratch copy the mutation failed 15 tests.
+    twelve core points recorded by the constants' fit, and three μ → T values computed apart from
+    the decoder are typed in. On a scratch copy the mutation failed 15 tests.
 43. **tb compared the model's μ with the transistors' μ without checking that both took the same
     sub-range (review R22).** Fix: the model converts in the transistors' range, and tb fails,
     naming both ranges, when the model's own DECIDE differs. Checked by `tests/test_agreement.py`,

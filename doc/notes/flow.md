@@ -8,8 +8,10 @@ the flow's KLayout DRC. The ORFS tree is only read. The command bench `ctrl_flow
 in its own run folder and reads its figures from the flow's reports.
 
 Every figure below comes from `signoff sim signoff/namib.toml ctrl_flow` of 2026-12-21 (15:36 to
-15:43 UTC), one run of 6.4 minutes. An earlier run of `flow/orfs.sh` the same day wrote the same
-databases (equal hashes at every stage that writes one) and the same figures.
+15:43 UTC), one run of 6.4 minutes on two threads. An earlier run of `flow/orfs.sh` the same day wrote
+the same databases (equal hashes at every stage that writes one) and the same figures. With one
+thread (`NUM_CORES = 1`, as CI runs it) the same bench gave the same figures in 7 minutes
+(signoff sim, 2026-12-21, 16:09 to 16:16 UTC).
 The path details of section 3 were read from that layout in OpenSTA with the flow's SPEF.
 
 ## 1. Settings
@@ -29,7 +31,7 @@ The flow's settings that differ from the platform's defaults are listed below.
 | FASTROUTE_TCL | `flow/fastroute.tcl` | layer adjustment 0.3 on Metal2 to Metal5 |
 | FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | no decap cells after routing |
 | POST_FINAL_REPORT_TCL | `flow/corner_report.tcl` | worst slack of each corner after extraction |
-| NUM_CORES | 2 | the machine is shared |
+| NUM_CORES | 1 | one thread, as every bench run, so the bench times add up to CPU time |
 
 `flow/corner_report.tcl` writes `6_corner_slack.rpt` at the end of the final report, with the SPEF
 of `6_final` read. It holds the worst setup and hold slack of each corner and the worst paths.
@@ -95,7 +97,7 @@ The stages' run times are listed below.
 | DRC (KLayout) | 20 |
 | Whole bench, `signoff sim` | 385 |
 
-The bench is given 25 minutes, four times its run time here.
+The bench is given 25 minutes, over three times its run time here.
 
 ## 4. Density rules of the flow's DRC deck
 

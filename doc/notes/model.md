@@ -45,7 +45,7 @@ A run exits 1, printing no figure, when ngspice exits non-zero or prints an erro
 four analyses is missing or reused a plot (a failed analysis leaves the previous plot current), when
 the AC frequencies are not the expected ones, or when a result is implausible (dVBE outside
 20–120 mV, VBE0 outside 0.25–0.95 V, an OTA test output not at its level, a unit capacitor outside
-150–350 fF). Checked by hand with a broken OTA1 (pair source on an open node: exit 1, "OTA1 test not
+150–350 fF). Checked once outside CI with a broken OTA1 (pair source on an open node: exit 1, "OTA1 test not
 at its point") and with OTA2 missing from the netlist (exit 1).
 
 ## Figures (first cut, schematic)
@@ -134,9 +134,10 @@ is only a rough figure. The row's 40 samples were not run here. An earlier run o
   bitstream. The test then decodes it and compares the result with the point's temperature, with a
   tolerance of the fit's residual plus 0.02 °C for half an LSB. Both versions of `constants.json`
   seen on 2026-12-21 pass (largest error 0.040 and 0.095 °C, fit residual 0.030 and 0.091 °C).
-  Three μ → T values of a made-up set of constants, worked out by hand, are typed in as well. On a
-  scratch copy with `u = mu - c.mu_ref` changed to `u = mu`, 15 tests failed (all twelve fit points
-  and the three hand values), with either version of the constants.
+  Three μ → T values of a made-up set of constants, computed from the formula apart from the
+  decoder, are typed in as well. On a scratch copy with `u = mu - c.mu_ref` changed to `u = mu`,
+  15 tests failed (all twelve fit points and the three typed-in values), with either version of the
+  constants.
 - The sub-range in tb. The model converts in the range that the transistors chose
   (`namib.agreement.model_conversion`, with `force_k2`), so mu_model_err compares like with like.
   `krange_model` is the model's own DECIDE, and `y1_decide_model_v` its int1 residue after DECIDE.

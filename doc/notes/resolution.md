@@ -94,7 +94,7 @@ curve (`make model`, `doc/notes/model.md`) runs this bench at every temperature 
 1. **`.noise` aborted: "Noise input source has no AC value".** Cause: `.noise` needs an input source with an
    AC value, and none of the circuit's sources has one. Fix: a dedicated `vnin` (ac 1) into a silent 1 kΩ,
    connected to nothing else: only output spectra are used.
-2. **A deck started by hand outside signoff did not know the kit's MOS models** (psp103va unknown). Cause:
+2. **A deck started outside signoff did not know the kit's MOS models** (psp103va unknown). Cause:
    the OSDI models are loaded by the run's `.spiceinit`, found through SPICE_USERINIT_DIR. Fix: the bench
    keeps the environment signoff gives it; scratch runs set SPICE_USERINIT_DIR to the run's `spice/` folder.
 3. **First estimate 42–52 mK, core term 38–47 mK.** Cause: the core's spectrum, taken in one DEM state, was
