@@ -95,7 +95,7 @@ The first review of the plan found R1-R12, and the project's own second review o
      - CI time estimated at 100-180 minutes
      - per-bench time printed; DECIDE 4 cycles; one ngspice session a model run
      - ``.ci/run`` prints each bench's time and the CPU sum against 180 minutes
-     - open: 473 CPU minutes in the CI run of d035a9c (pending: ``ci_bench_time``)
+     - open: 326 CPU minutes in the CI run of 48f496e (295 in that of 07938fd, 473 in that of d035a9c) against 180, after a sine clock in tb and generated nodesets in the model (design notes 36, 37); make test took 54 minutes on 8 cores (pending: ``ci_bench_time``)
    * - R12
      - C
      - settle target and quantisation in the resolution budget
@@ -172,7 +172,7 @@ The first review of the plan found R1-R12, and the project's own second review o
      - the wakeup row read "met" while the front end was unsettled at busy
      - WAKE of 24 slots with the bottom-plate phases running; the wake bench adds a conversion to t_wake_us whenever a settle figure is outside its row at busy
      - ``wake``: t_wake_us and the settle rows together at every corner
-     - met at five of six points in the CI run of d035a9c (busy at 39.5 µs, cm1 2.47 mV at ff 125 °C after design note 25, 34.5 mV before); at tt −40 °C the run stopped on an Icarus time reversal, and the bench now repeats such a run with pd released at another point of the clock (design note 32)
+     - met at all six points in the CI run of 48f496e (busy at 39.5 µs, 40.2 µs at tt −40 °C after two repeats on an Icarus time reversal with pd released at other points of the clock, design note 32; cm1 2.47 mV at ff 125 °C after design note 25, 34.5 mV before)
    * - R17
      - B
      - the block benches missed their neighbours (a fixed 1 pF on the core, ideal switches into
@@ -191,8 +191,8 @@ The first review of the plan found R1-R12, and the project's own second review o
      - A
      - no planted fault was a slip in the IP
      - two circuit slips, one layout slip, each a patch aimed at a short bench; the old entries went
-     - ``signoff run``: faults ``r1_wrong_resistor`` (bias R1 in rppd, aimed at ``model_nominal``), ``startup_switch_pdb`` (start-up supply switch on pdb, aimed at ``bias_startup``) and, in ``signoff/core.toml``, ``array_slip`` (one array position wired to the other group, caught by LVS)
-     - closed: the old entries (a cut-short transient, a model that drops the OTA gain, and their own test) are gone; in the CI run of d035a9c the faults check passed in both configurations (2 of 2 in namib, 1 of 1 in core)
+     - ``signoff run``: faults ``r1_wrong_resistor`` (bias R1 in rppd, aimed at ``model_nominal``), ``startup_switch_pdb`` (start-up supply switch on pdb, aimed at ``bias_startup``), ``ctrl_dem_no_swap`` (swap left out of the DEM steering, aimed at ``ctrl_bench``) and, in ``signoff/core.toml``, ``array_slip`` (one array position wired to the other group, caught by LVS)
+     - closed: the old entries (a cut-short transient, a model that drops the OTA gain, and their own test) are gone; in the CI runs of 07938fd and 48f496e the faults check passed in both configurations (3 of 3 in namib, 1 of 1 in core)
    * - R20
      - B
      - the known-μ decoder test was circular

@@ -67,7 +67,8 @@ request. The phases are given below in clock periods and in time at 640 kHz.
 A conversion takes 4.150 ms with busy high, and one result follows another every 4.175 ms. data and
 krange hold from the edge where busy falls until the same edge one conversion later, so a reader on
 another clock should synchronise the falling edge of busy and read within the next 4.1 ms. The first
-conversion starts 39.5 µs after pd falls in every finished run of the wake bench (section 7), and its
+conversion starts 39.5 µs after pd falls in the runs of the wake bench (40.2 µs in one run repeated
+with pd released at another point of the clock period, section 7), and its
 result is valid about 4.19 ms after pd falls.
 
 ### 2.3 Power-down
@@ -86,19 +87,19 @@ is kept for each part.
     μ = α0·X / (α·X + k)               k = 6 when krange = 0, k = 3 when krange = 1
     T = A·μ + B + c0·u² + c1·u³        u = μ − μ_ref
 
-The constants below are fitted once on the typical corner without mismatch (`model/fit_constants.py`)
-and are kept in `model/namib/constants.json`.
+The constants below are fitted once on the extracted core at the typical corner without mismatch
+(`model/fit_constants.py`) and are kept in `model/namib/constants.json`.
 
 <!-- gen:constants:begin -->
 | Constant | Value |
 |---|---|
-| α0 | 7.9449801 |
-| A (°C) | 711.54766 |
-| B (°C) | −268.38704 |
-| μ_ref | 0.43691668 |
-| c0 (°C) | −0.00014999 |
-| c1 (°C) | 10.2289 |
-| Largest fit residual (°C) | 0.0296 |
+| α0 | 7.5773224 |
+| A (°C) | 723.12619 |
+| B (°C) | −264.83698 |
+| μ_ref | 0.42501154 |
+| c0 (°C) | 0.000955565 |
+| c1 (°C) | 33.5412 |
+| Largest fit residual (°C) | 0.0909 |
 <!-- gen:constants:end -->
 
 Untrimmed, α = α0. To trim, one conversion X30 is taken with the part at 30 °C, μ* is found from the
@@ -124,7 +125,7 @@ extrapolation.
 ## 4. Results against the specification
 
 <!-- gen:run:begin -->
-The figures of sections 4 to 8 come from `signoff run signoff/namib.toml` of 2026-12-21 13:30 UTC at commit d035a9c (verdict **SIGNOFF FAIL**), unless a table names another run. In that run the lock check gave pass, and the planted faults were caught: r1_wrong_resistor (by spec:model_nominal), startup_switch_pdb (by spec:bias_startup).
+The figures of sections 4 to 8 come from `signoff run signoff/namib.toml` of 2026-12-21 18:44 UTC at commit 48f496e (verdict **SIGNOFF PASS**), unless a table names another run. In that run the lock check gave pass, and the planted faults were caught: ctrl_dem_no_swap (by spec:ctrl_bench), r1_wrong_resistor (by spec:model_nominal), startup_switch_pdb (by spec:bias_startup).
 <!-- gen:run:end -->
 
 The locked rows of the specification are given below with their worst value, the place of that value
@@ -137,24 +138,24 @@ missed "on the schematic".
 <!-- gen:locked:begin -->
 | Row | Figure | Limit | Worst | Unit | Where (worst) | Margin | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| inaccuracy_trimmed | `model.trimmed_err_c` | ≥ −2 and ≤ 2 | −1.773 | °C | tt, 125 °C | 0.2271 | model, extracted core | met on the schematic |
-| inaccuracy_trimmed_stretch (stretch) | `model.trimmed_err_c` | ≥ −1 and ≤ 1 | −1.773 | °C | tt, 125 °C | −0.7729 | model, extracted core | missed on the schematic (stretch) |
-| temp_untrimmed | `tb.temp_err_c` | ≥ −5 and ≤ 5 | −3.336 | °C | ff, 125 °C | 1.664 | transistors, extracted core | met on the schematic |
-| model_agreement | `tb.mu_model_err` | ≤ 0.002 | 0.000692 | – | ss, −40 °C | 0.001308 | transistors, extracted core | met on the schematic |
+| inaccuracy_trimmed | `model.trimmed_err_c` | ≥ −2 and ≤ 2 | 0.9808 | °C | ss, 125 °C | 1.019 | model, extracted core | met on the schematic |
+| inaccuracy_trimmed_stretch (stretch) | `model.trimmed_err_c` | ≥ −1 and ≤ 1 | 0.9808 | °C | ss, 125 °C | 0.01925 | model, extracted core | met on the schematic (stretch) |
+| temp_untrimmed | `tb.temp_err_c` | ≥ −5 and ≤ 5 | −1.911 | °C | ff, 125 °C | 3.089 | transistors, extracted core | met on the schematic |
+| model_agreement | `tb.mu_model_err` | ≤ 0.002 | 0.00068 | – | ss, −40 °C | 0.00132 | transistors, extracted core | met on the schematic |
 | resolution | `resolution.res_est_mk` | ≤ 50 | 26.52 | mK rms | ss, −40 °C | 23.48 | model (noise estimate), extracted core | met on the schematic |
-| resolution_stretch (stretch) | `resolution.res_est_mk` | ≤ 25 | 26.52 | mK rms | ss, −40 °C | −1.516 | model (noise estimate), extracted core | missed on the schematic (stretch) |
+| resolution_stretch (stretch) | `resolution.res_est_mk` | ≤ 25 | 26.52 | mK rms | ss, −40 °C | −1.515 | model (noise estimate), extracted core | missed on the schematic (stretch) |
 | active_current | `iact.i_active_ua` | ≤ 10 | 6.84 | µA | tt, 27 °C | 3.16 | transistors, extracted core | met on the schematic |
-| powerdown_current | `ipd.i_pd_ua` | ≤ 2 | 1.622 | µA | ff, 125 °C | 0.3782 | transistors, extracted core | met on the schematic |
-| wakeup | `wake.t_wake_us` | ≤ 50 | none | µs | none | none | transistors, extracted core | not measured |
+| powerdown_current | `ipd.i_pd_ua` | ≤ 2 | 1.627 | µA | ff, 125 °C | 0.3733 | transistors, extracted core | met on the schematic |
+| wakeup | `wake.t_wake_us` | ≤ 50 | 40.17 | µs | tt, −40 °C | 9.831 | transistors, extracted core | met on the schematic |
 | ota1_phase_margin | `ota1_pm.pm_deg` | ≥ 60 | 108.7 | ° | ff | 48.65 | transistors, extracted core | met on the schematic |
-| works_typical | `tb.temp_err_c` | ≥ −5 and ≤ 5 | −0.029 | °C | tt, 27 °C | 4.971 | transistors, extracted core | met on the schematic |
+| works_typical | `tb.temp_err_c` | ≥ −5 and ≤ 5 | 0.068 | °C | tt, 27 °C | 4.932 | transistors, extracted core | met on the schematic |
 | ota2_phase_margin | `ota2_pm.pm_deg` | ≥ 60 | 123.5 | ° | ss | 63.55 | transistors | met on the schematic |
 | bias_startup | `startup.t_settle_us` | ≤ 20 | 9.891 | µs | ss, −40 °C | 10.11 | transistors, extracted core | met on the schematic |
-| ctrl_bench | `ctrl_rtl.failures` | ≤ 0 | none | – | none | none | no run | not measured |
-| ctrl_reset | `ctrl_rtl.reset_unknowns` | ≤ 0 | none | – | none | none | no run | not measured |
-| ctrl_route | `ctrl_flow.route_violations` | ≤ 0 | none | – | none | none | no run | not measured |
-| ctrl_setup_slack | `ctrl_flow.setup_slack_ns` | ≥ 0 | none | ns | none | none | no run | not measured |
-| ctrl_hold_slack | `ctrl_flow.hold_slack_ns` | ≥ 0 | none | ns | none | none | no run | not measured |
+| ctrl_bench | `ctrl_rtl.failures` | ≤ 0 | 0 | – | tt | 0 | RTL simulation | met |
+| ctrl_reset | `ctrl_rtl.reset_unknowns` | ≤ 0 | 0 | – | tt | 0 | RTL simulation | met |
+| ctrl_route | `ctrl_flow.route_violations` | ≤ 0 | 0 | – | tt | 0 | OpenROAD flow | met |
+| ctrl_setup_slack | `ctrl_flow.setup_slack_ns` | ≥ 0 | 341.8 | ns | tt | 341.8 | OpenROAD flow | met |
+| ctrl_hold_slack | `ctrl_flow.hold_slack_ns` | ≥ 0 | 0.124 | ns | tt | 0.124 | OpenROAD flow | met |
 <!-- gen:locked:end -->
 
 The project adds the rows below for the logic rail, the supply sensitivity, the settling at the first
@@ -165,22 +166,22 @@ errors and the nominal circuit in the model.
 | Row | Figure | Limit | Worst | Unit | Where (worst) | Margin | Source | Status |
 |---|---|---|---|---|---|---|---|---|
 | rail_min | `rail.vddl_min_v` | ≥ 0.97 | 1.004 | V | ss, −40 °C | 0.0336 | transistors, extracted core | met on the schematic |
-| supply_sensitivity | `supply.supply_c_per_v` | ≥ −1 and ≤ 1 | −0.7352 | °C/V | ff | 0.2648 | model, extracted core | met on the schematic |
-| wake_dvbe_settled | `wake.dvbe_err_uv` | ≤ 20 | none | µV | none | none | transistors, extracted core | not measured |
-| wake_vbe0_settled | `wake.vbe0_err_mv` | ≤ 1 | none | mV | none | none | transistors, extracted core | not measured |
-| wake_cm1_settled | `wake.cm1_err_mv` | ≤ 10 | none | mV | none | none | transistors, extracted core | not measured |
-| wake_cm2_settled | `wake.cm2_err_mv` | ≤ 10 | none | mV | none | none | transistors, extracted core | not measured |
+| supply_sensitivity | `supply.supply_c_per_v` | ≥ −1 and ≤ 1 | −0.7507 | °C/V | ff | 0.2493 | model, extracted core | met on the schematic |
+| wake_dvbe_settled | `wake.dvbe_err_uv` | ≤ 20 | 14.6 | µV | ff, 125 °C | 5.4 | transistors, extracted core | met on the schematic |
+| wake_vbe0_settled | `wake.vbe0_err_mv` | ≤ 1 | 0.014 | mV | tt, −40 °C | 0.986 | transistors, extracted core | met on the schematic |
+| wake_cm1_settled | `wake.cm1_err_mv` | ≤ 10 | 2.474 | mV | ff, 125 °C | 7.526 | transistors, extracted core | met on the schematic |
+| wake_cm2_settled | `wake.cm2_err_mv` | ≤ 10 | 1.295 | mV | ff, 125 °C | 8.705 | transistors, extracted core | met on the schematic |
 | startup_node_low | `startup.z_mv` | ≤ 50 | 6.285 | mV | ff, −40 °C | 43.72 | transistors, extracted core | met on the schematic |
-| wake_vcm_settled | `wake.vcm_err_mv` | ≤ 2 | none | mV | none | none | transistors, extracted core | not measured |
-| ota1_boost_overshoot | `ota_steps.ota1_boost_overshoot_pct` | ≤ 10 | none | % | none | none | transistors | not measured |
-| ota1_boost_settle | `ota_steps.ota1_boost_settle_us` | ≤ 2 | none | µs | none | none | transistors | not measured |
-| cmfb1_overshoot | `ota_steps.cmfb1_overshoot_pct` | ≤ 10 | none | % | none | none | transistors | not measured |
-| cmfb1_settle | `ota_steps.cmfb1_settle_us` | ≤ 250 | none | µs | none | none | transistors | not measured |
-| cmfb2_overshoot | `ota_steps.cmfb2_overshoot_pct` | ≤ 10 | none | % | none | none | transistors | not measured |
-| cmfb2_settle | `ota_steps.cmfb2_settle_us` | ≤ 250 | none | µs | none | none | transistors | not measured |
-| tb_inserted_errors | `tb_err.temp_err_c` | ≥ −5 and ≤ 5 | 0.044 | °C | tt, 27 °C | 4.956 | transistors, extracted core | met on the schematic |
-| tb_inserted_agreement | `tb_err.mu_model_err` | ≤ 0.002 | 0.000103 | – | tt, 27 °C | 0.001897 | transistors, extracted core | met on the schematic |
-| model_nominal | `model.trimmed_err_c` | ≥ −2 and ≤ 2 | −1.087 | °C | tt, 125 °C | 0.9127 | model, extracted core | met on the schematic |
+| wake_vcm_settled | `wake.vcm_err_mv` | ≤ 2 | 0.159 | mV | ff, 125 °C | 1.841 | transistors, extracted core | met on the schematic |
+| ota1_boost_overshoot | `ota_steps.ota1_boost_overshoot_pct` | ≤ 10 | 3.543 | % | ff | 6.457 | transistors | met on the schematic |
+| ota1_boost_settle | `ota_steps.ota1_boost_settle_us` | ≤ 2 | 1.273 | µs | ss | 0.727 | transistors | met on the schematic |
+| cmfb1_overshoot | `ota_steps.cmfb1_overshoot_pct` | ≤ 10 | 1.43 | % | ff | 8.57 | transistors | met on the schematic |
+| cmfb1_settle | `ota_steps.cmfb1_settle_us` | ≤ 250 | 138.3 | µs | tt | 111.7 | transistors | met on the schematic |
+| cmfb2_overshoot | `ota_steps.cmfb2_overshoot_pct` | ≤ 10 | 1.632 | % | tt | 8.368 | transistors | met on the schematic |
+| cmfb2_settle | `ota_steps.cmfb2_settle_us` | ≤ 250 | 138.3 | µs | tt | 111.7 | transistors | met on the schematic |
+| tb_inserted_errors | `tb_err.temp_err_c` | ≥ −5 and ≤ 5 | 0.117 | °C | tt, 27 °C | 4.883 | transistors, extracted core | met on the schematic |
+| tb_inserted_agreement | `tb_err.mu_model_err` | ≤ 0.002 | 0.000102 | – | tt, 27 °C | 0.001898 | transistors, extracted core | met on the schematic |
+| model_nominal | `model.trimmed_err_c` | ≥ −2 and ≤ 2 | 0.32 | °C | ss, 125 °C | 1.68 | model, extracted core | met on the schematic |
 <!-- gen:own:end -->
 
 ## 5. Accuracy
@@ -200,21 +201,21 @@ The mean and 3σ over the 40 samples are given below in °C.
 <!-- gen:trimmed:begin -->
 | T (°C) | tt mean | tt 3σ | ss mean | ss 3σ | ff mean | ff 3σ |
 |---|---|---|---|---|---|---|
-| −40 | 0.317 | 0.252 | 0.311 | 0.259 | 0.339 | 0.233 |
-| −20 | 0.218 | 0.195 | 0.207 | 0.189 | 0.237 | 0.182 |
-| 0 | 0.134 | 0.127 | 0.126 | 0.122 | 0.156 | 0.129 |
-| 15 | 0.087 | 0.139 | 0.089 | 0.156 | 0.078 | 0.096 |
-| 50 | −0.124 | 0.103 | −0.122 | 0.125 | −0.138 | 0.119 |
-| 75 | −0.339 | 0.206 | −0.329 | 0.240 | −0.368 | 0.219 |
-| 100 | −0.645 | 0.470 | −0.603 | 0.505 | −0.642 | 0.473 |
-| 125 | −1.121 | 0.651 | −1.027 | 0.686 | −1.051 | 0.678 |
+| −40 | 0.088 | 0.249 | 0.083 | 0.258 | 0.112 | 0.237 |
+| −20 | 0.000 | 0.193 | −0.011 | 0.188 | 0.020 | 0.183 |
+| 0 | −0.031 | 0.128 | −0.039 | 0.123 | −0.009 | 0.130 |
+| 15 | −0.010 | 0.139 | −0.008 | 0.156 | −0.018 | 0.097 |
+| 50 | 0.048 | 0.104 | 0.050 | 0.126 | 0.034 | 0.120 |
+| 75 | 0.122 | 0.209 | 0.132 | 0.244 | 0.092 | 0.222 |
+| 100 | 0.193 | 0.478 | 0.235 | 0.514 | 0.196 | 0.482 |
+| 125 | 0.184 | 0.665 | 0.280 | 0.700 | 0.255 | 0.692 |
 <!-- gen:trimmed:end -->
 
-Above 75 °C the error is mostly systematic. Its mean reaches about −1.1 °C at 125 °C in every
-corner, and the nominal circuit without mismatch (`model_nominal`) shows the same curve. The spread
-(3σ) stays below 0.3 °C up to 75 °C and rises to about 0.7 °C in k2 at 125 °C, where the capacitor
-term is largest, because the trim is taken in k1 and leaves the ratio of the two ranges' feedback
-capacitors untrimmed.
+The mean error stays within ±0.3 °C at every point, with the decoder constants fitted on the
+extracted core. The spread (3σ) stays below 0.3 °C up to 75 °C and rises to about 0.7 °C in k2 at
+125 °C, where the capacitor term is largest, because the trim is taken in k1 and leaves the ratio of
+the two ranges' feedback capacitors untrimmed. Mean ± 3σ therefore comes closest to the limits at
+125 °C.
 
 ### 5.2 Error budget
 
@@ -227,14 +228,14 @@ are given below at the worst point of `inaccuracy_trimmed`, together with the la
 largest 3σ of each term over the 24 points of the row.
 
 <!-- gen:budget:begin -->
-| Term (°C) | Mean at tt, 125 °C | 3σ at tt, 125 °C | Largest mean (where) | Largest 3σ (where) |
+| Term (°C) | Mean at ss, 125 °C | 3σ at ss, 125 °C | Largest mean (where) | Largest 3σ (where) |
 |---|---|---|---|---|
-| Front end: ΔVBE, VBE0 and the measured capacitors, ideal loop | −1.116 | 0.646 | −1.116 (tt, 125 °C) | 0.670 (ff, 125 °C) |
-| of which the capacitor ratios | −0.002 | 0.335 | 0.019 (ss, 125 °C) | 0.394 (ss, 125 °C) |
-| Loop and quantisation | −0.005 | 0.082 | 0.022 (ss, 15 °C) | 0.152 (ss, 15 °C) |
-| of which the OTAs' finite gain | 0.001 | 0.039 | 0.007 (ff, 100 °C) | 0.071 (ff, 100 °C) |
-| of which OTA1's offset | 0.000 | 0.077 | −0.010 (tt, 15 °C) | 0.117 (ss, 100 °C) |
-| Trimmed error | −1.121 | 0.651 | −1.121 (tt, 125 °C) | 0.686 (ss, 125 °C) |
+| Front end: ΔVBE, VBE0 and the measured capacitors, ideal loop | 0.273 | 0.659 | 0.273 (ss, 125 °C) | 0.684 (ff, 125 °C) |
+| of which the capacitor ratios | 0.020 | 0.403 | 0.020 (ss, 125 °C) | 0.403 (ss, 125 °C) |
+| Loop and quantisation | 0.007 | 0.125 | 0.021 (ss, 15 °C) | 0.151 (ss, 15 °C) |
+| of which the OTAs' finite gain | 0.004 | 0.033 | 0.007 (ff, 100 °C) | 0.072 (ff, 100 °C) |
+| of which OTA1's offset | 0.004 | 0.114 | −0.010 (tt, 15 °C) | 0.119 (ss, 100 °C) |
+| Trimmed error | 0.280 | 0.700 | 0.280 (ss, 125 °C) | 0.700 (ss, 125 °C) |
 <!-- gen:budget:end -->
 
 The front-end and loop terms add up to the trimmed error. The capacitor, gain and offset terms are
@@ -257,15 +258,15 @@ model's μ and the transistors' μ for the same conversion.
 <!-- gen:untrimmed:begin -->
 | Corner | T (°C) | Range | X | Error (°C) | Model μ error |
 |---|---|---|---|---|---|
-| tt | −40 | k1 | 0.358176 | 0.505 | 0.000416 |
-| tt | 27 | k1 | 0.535939 | −0.029 | 0.000103 |
-| tt | 125 | k2 | 0.463001 | −1.452 | 0.000162 |
-| ss | −40 | k1 | 0.358631 | 0.702 | 0.000692 |
-| ss | 27 | k1 | 0.536318 | 0.093 | 0.000309 |
-| ss | 125 | k2 | 0.463455 | −1.279 | 0.000000 |
-| ff | −40 | k1 | 0.356358 | −0.284 | 0.000139 |
-| ff | 27 | k1 | 0.532530 | −1.131 | 0.000034 |
-| ff | 125 | k2 | 0.458078 | −3.336 | 0.000286 |
+| tt | −40 | k1 | 0.358176 | 0.335 | 0.000363 |
+| tt | 27 | k1 | 0.536015 | 0.068 | 0.000136 |
+| tt | 125 | k2 | 0.463001 | 0.014 | 0.000163 |
+| ss | −40 | k1 | 0.358631 | 0.532 | 0.000680 |
+| ss | 27 | k1 | 0.536318 | 0.166 | 0.000306 |
+| ss | 125 | k2 | 0.463455 | 0.191 | 0.000000 |
+| ff | −40 | k1 | 0.356358 | −0.455 | 0.000137 |
+| ff | 27 | k1 | 0.532530 | −1.067 | 0.000034 |
+| ff | 125 | k2 | 0.458078 | −1.911 | 0.000288 |
 <!-- gen:untrimmed:end -->
 
 The same conversion at tt 27 °C was repeated with errors inserted in the netlist (a 3 mV offset at
@@ -275,8 +276,8 @@ below. The result moved by less than 0.1 °C, and the model followed it.
 <!-- gen:inserted:begin -->
 | Bench | X | Error (°C) | Model μ error |
 |---|---|---|---|
-| tb | 0.535939 | −0.029 | 0.000103 |
-| tb_err | 0.536166 | 0.044 | 0.000103 |
+| tb | 0.536015 | 0.068 | 0.000136 |
+| tb_err | 0.536166 | 0.117 | 0.000102 |
 <!-- gen:inserted:end -->
 
 ### 5.4 Supply sensitivity
@@ -288,9 +289,9 @@ temperatures are given below, with the sensitivity taken from the two ends of th
 <!-- gen:supply:begin -->
 | Corner | Decoded T at 1.20 V (°C) | Change at 1.08 V (°C) | Change at 1.32 V (°C) | VBE0 change 1.08 → 1.32 V (mV) | Sensitivity (°C/V) |
 |---|---|---|---|---|---|
-| tt | 27.04 | 0.0000 | −0.0245 | 0.287 | −0.1019 |
-| ss | −39.71 | 0.0330 | 0.0000 | 0.397 | −0.1372 |
-| ff | 124.00 | 0.0882 | −0.0882 | 0.416 | −0.7352 |
+| tt | 27.02 | 0.0000 | −0.0246 | 0.287 | −0.1026 |
+| ss | −39.94 | 0.0329 | 0.0000 | 0.397 | −0.1371 |
+| ff | 125.31 | 0.0901 | −0.0901 | 0.416 | −0.7507 |
 <!-- gen:supply:end -->
 
 ### 5.5 Resolution
@@ -308,15 +309,15 @@ estimate adds the quantisation term to it the same way.
 <!-- gen:resolution:begin -->
 | Corner | T (°C) | Range | kT/C | Core | OTA1 | OTA2 | Noise | Quantisation | Estimate |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | −40 | k1 | 12.6 | 12.9 | 13.3 | 0.9 | 22.4 | 12.9 | 25.9 |
-| tt | 27 | k1 | 12.2 | 13.3 | 13.0 | 0.9 | 22.2 | 7.5 | 23.5 |
-| tt | 125 | k2 | 10.6 | 13.9 | 11.9 | 1.5 | 21.2 | 8.9 | 23.0 |
+| tt | −40 | k1 | 12.6 | 12.9 | 13.3 | 0.9 | 22.4 | 12.9 | 25.8 |
+| tt | 27 | k1 | 12.3 | 13.4 | 13.1 | 0.9 | 22.4 | 7.6 | 23.7 |
+| tt | 125 | k2 | 10.9 | 14.2 | 12.2 | 1.5 | 21.7 | 9.1 | 23.6 |
 | ss | −40 | k1 | 12.6 | 13.5 | 13.8 | 0.9 | 23.0 | 13.1 | 26.5 |
-| ss | 27 | k1 | 12.2 | 14.3 | 13.5 | 0.9 | 23.2 | 7.9 | 24.5 |
-| ss | 125 | k2 | 10.6 | 14.8 | 12.6 | 1.5 | 22.2 | 9.0 | 24.0 |
+| ss | 27 | k1 | 12.3 | 14.4 | 13.6 | 0.9 | 23.3 | 8.0 | 24.7 |
+| ss | 125 | k2 | 10.9 | 15.1 | 12.9 | 1.6 | 22.7 | 9.2 | 24.5 |
 | ff | −40 | k1 | 12.6 | 12.1 | 13.1 | 0.9 | 21.8 | 13.4 | 25.6 |
-| ff | 27 | k1 | 12.2 | 12.4 | 12.8 | 0.9 | 21.6 | 7.6 | 22.9 |
-| ff | 125 | k2 | 10.6 | 13.3 | 11.8 | 1.4 | 20.7 | 9.1 | 22.6 |
+| ff | 27 | k1 | 12.3 | 12.4 | 12.9 | 0.9 | 21.7 | 7.6 | 23.0 |
+| ff | 125 | k2 | 10.9 | 13.5 | 12.0 | 1.5 | 21.2 | 9.3 | 23.1 |
 <!-- gen:resolution:end -->
 
 ## 6. Supply current
@@ -332,36 +333,33 @@ judged at tt 27 °C, and the other temperatures are given where a run was made.
 <!-- gen:current:begin -->
 | T (°C) | vdda (µA) | vddd (µA) | Both pins (µA) | Logic rail minimum (V) | Run |
 |---|---|---|---|---|---|
-| −40 | run failed | run failed | run failed | run failed | signoff sim, 2026-12-21 15:24, 7b9d972 |
-| 27 | 5.078 | 1.761 | 6.840 | 1.0733 | signoff run, 2026-12-21 13:30, d035a9c |
-| 125 | 10.026 | 4.644 | 14.671 | 1.0358 | signoff sim, 2026-12-21 15:34, 7b9d972 |
-
-The run at tt, −40 °C (signoff sim, 2026-12-21 15:24, 7b9d972) gave no figure: "iact: ngspice run iact_a failed: Error: time reversal in Icarus Shim VPI!".
+| −40 | 3.107 | 1.479 | 4.585 | 1.0906 | signoff sim, 2026-12-21 17:47, 48f496e |
+| 27 | 5.078 | 1.761 | 6.840 | 1.0733 | signoff run, 2026-12-21 18:44, 48f496e |
+| 125 | 10.026 | 4.644 | 14.671 | 1.0358 | signoff sim, 2026-12-21 17:47, 48f496e |
 <!-- gen:current:end -->
 
 The runs at −40 and 125 °C are one `signoff sim signoff/namib.toml iact --corner tt --at temp=-40,125`
-at commit 7b9d972, whose decks and netlists equal those of the run of section 4 but for the
-temperature and the file paths. At 125 °C the macro draws 14.7 µA, 10.0 µA of it from vdda, so the
-10 µA of the specification holds at 27 °C, where its row judges it, and not across the temperature
-range. The run at −40 °C stopped on a time reversal in the co-simulation 2 µs after pd release, as
-the wake run at tt −40 °C did (section 7.1). Unlike the wake bench at that commit, the iact bench does
-not repeat such a run with another release time. The plot below gives the active current of the
-runs that finished and the power-down current of section 6.2.
+at commit 48f496e, the commit of the run of section 4. At 125 °C the macro draws 14.7 µA, 10.0 µA of
+it from vdda, so the 10 µA of the specification holds at 27 °C, where its row judges it, and not
+across the temperature range. Between 27 and 125 °C the vdda current doubles and the vddd current
+grows 2.6 times, more than the PTAT bias accounts for; the part of each that is leakage was not
+separated. The plot below gives the active current and the power-down current of
+section 6.2.
 
 ![Supply current](supply_current.png)
 
 ### 6.2 Power-down current
 
-The power-down current is the mean over 20 µs of a transient with pd high and the clock running,
-started from the power-down operating point, with the controller on transistors (`ipd` bench,
+The power-down current is the mean over eight clock periods (12.5 µs) of a transient with pd high
+and the clock running, started from the power-down operating point, with the controller on transistors (`ipd` bench,
 extracted core). It is given below at 125 °C, where leakage is highest.
 
 <!-- gen:powerdown:begin -->
 | Corner | T (°C) | vdda (µA) | vddd (µA) | Both pins (µA) |
 |---|---|---|---|---|
-| tt | 125 | 0.0328 | 0.3025 | 0.3353 |
-| ss | 125 | 0.0188 | 0.0693 | 0.0881 |
-| ff | 125 | 0.0848 | 1.5370 | 1.6218 |
+| tt | 125 | 0.0328 | 0.3045 | 0.3373 |
+| ss | 125 | 0.0188 | 0.0704 | 0.0892 |
+| ff | 125 | 0.0848 | 1.5419 | 1.6267 |
 <!-- gen:powerdown:end -->
 
 ## 7. Wake-up and start-up
@@ -377,20 +375,20 @@ is inside its row. The results are given below.
 <!-- gen:wake:begin -->
 | Corner | T (°C) | Wake-up (µs) | ΔVBE (µV) | VBE0 (mV) | OTA1 CM (mV) | OTA2 CM (mV) | vcm (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | −40 | run failed | run failed | run failed | run failed | run failed | run failed |
+| tt | −40 | 40.17 | 0.3 | 0.014 | 0.291 | 0.160 | 0.002 |
 | tt | 125 | 39.54 | 5.0 | 0.005 | 0.163 | 0.282 | 0.135 |
 | ss | −40 | 39.54 | 0.2 | 0.009 | 0.554 | 0.303 | 0.089 |
 | ss | 125 | 39.54 | 6.7 | 0.012 | 0.431 | 0.346 | 0.139 |
 | ff | −40 | 39.54 | 0.3 | 0.011 | 0.324 | 0.901 | 0.058 |
 | ff | 125 | 39.54 | 14.6 | 0.012 | 2.474 | 1.295 | 0.159 |
-
-The run at tt, −40 °C gave no figure: "wake: ngspice run wake failed: Error: time reversal in Icarus Shim VPI!".
 <!-- gen:wake:end -->
 
-The run at tt −40 °C stopped because ngspice rejected a step after the co-simulated controller had
-moved past it. The bench was given a repeat with pd released at another point of the clock period
-after that run (doc/design-notes.md, note 32). The wake runs keep no waveforms in the run folder, so
-this datasheet has no wake-up plot.
+A run that meets a time reversal in the co-simulation (ngspice rejected a step after the controller
+had moved past it) is repeated with pd released at another point of the clock period, and its time
+counts from its own release (doc/design-notes.md, note 32). The plot below gives vcm, ΔVBE and both
+integrators' output common modes from pd release at every corner.
+
+![Wake-up](wakeup.png)
 
 ### 7.2 Bias start-up
 
@@ -440,25 +438,7 @@ finished.
 <!-- gen:pending:begin -->
 | Row | Status | Worst figure where measured | Reason |
 |---|---|---|---|
-| inaccuracy_trimmed_stretch | missed on the schematic (stretch) | −1.773 °C at tt, 125 °C | a stretch row, printed and gating nothing |
 | resolution_stretch | missed on the schematic (stretch) | 26.52 mK rms at ss, −40 °C | a stretch row, printed and gating nothing |
-| wakeup | error | 39.54 µs at tt, 125 °C (5 of 6 runs) | 1 of 6 runs gave no value: at tt temp=-40, the command of bench wake exited with 1: wake: ngspice run wake failed: Error: time reversal in Icarus Shim VPI! |
-| ctrl_bench | fail | none | not built yet: the controller's RTL bench is not yet a command bench around a reference model printing ctrl_rtl.failures (tests/rtl runs in make test instead) |
-| ctrl_reset | fail | none | not built yet: no Icarus reset test printing ctrl_rtl.reset_unknowns |
-| ctrl_route | fail | none | not built yet: the controller has not been through the kit's OpenROAD flow |
-| ctrl_setup_slack | fail | none | not built yet: no OpenROAD flow, so no slow-corner timing |
-| ctrl_hold_slack | fail | none | not built yet: no OpenROAD flow, so no fast-corner timing |
-| wake_dvbe_settled | error | 14.6 µV at ff, 125 °C (5 of 6 runs) | as wakeup |
-| wake_vbe0_settled | error | 0.012 mV at ss, 125 °C (5 of 6 runs) | as wakeup |
-| wake_cm1_settled | error | 2.474 mV at ff, 125 °C (5 of 6 runs) | as wakeup |
-| wake_cm2_settled | error | 1.295 mV at ff, 125 °C (5 of 6 runs) | as wakeup |
-| wake_vcm_settled | error | 0.159 mV at ff, 125 °C (5 of 6 runs) | as wakeup |
-| ota1_boost_overshoot | error | 3.543 % at ff (1 of 3 runs) | not measured at tt 27 C and ss -40 C: ota_steps stops there because OTA1's output common mode is still falling from the bench's 0.5 us hold when the steps come (0.2 V above vcm); met at ff 125 C (3.5 %). A start through the controller's WAKE did not finish a run (doc/design-notes.md notes 25, 26, 31) |
-| ota1_boost_settle | error | 0.3043 µs at ff (1 of 3 runs) | not measured at tt 27 C and ss -40 C, as ota1_boost_overshoot; met at ff 125 C (0.30 us) |
-| cmfb1_overshoot | error | 0 % at ff (1 of 3 runs) | not measured at tt 27 C and ss -40 C, as ota1_boost_overshoot (the bench read -2.0 and -6.6 times the step on a falling common mode); met at ff 125 C (0 %) |
-| cmfb1_settle | error | 138.3 µs at ff (1 of 3 runs) | not measured at tt 27 C and ss -40 C, as ota1_boost_overshoot; met at ff 125 C (138 us) |
-| cmfb2_overshoot | error | 0 % at ff (1 of 3 runs) | not measured at tt 27 C and ss -40 C, as ota1_boost_overshoot; met at ff 125 C (0 %) |
-| cmfb2_settle | error | 138.3 µs at ff (1 of 3 runs) | as cmfb1_settle |
 <!-- gen:pending:end -->
 
 The pending list at that commit also holds the items below, which are not rows.
@@ -466,9 +446,7 @@ The pending list at that commit also holds the items below, which are not rows.
 <!-- gen:pending_other:begin -->
 | Item | Reason |
 |---|---|
-| ci_bench_time | over the 180-minute budget: the benches' CPU time is printed by .ci/run (274 minutes in the CI run of 743dc04; a tb run now takes about 1,200 s of simulation with the machine loaded); what was tried on the tb bench and the model bench is in doc/design-notes.md note 13 and doc/notes/model.md failure 8 |
-| flow | not built yet: the controller's OpenROAD flow, its configuration and its rows |
-| datasheet | not built yet: the datasheet with its plots (doc/) |
+| ci_bench_time | over the 180-minute budget: the benches' runs added up to 295 CPU minutes in the CI run of 07938fd (tb 9 runs, 125 min, 772-976 s each; model 966 runs, 77 min; tb_err 16 min; iact 16 min; rail 11 min; ota_steps 9 min; ctrl_flow 7 min), down from 473 in the CI run of d035a9c; make test took 49 minutes on 8 cores. Attempts: note 13 (solver, tolerances, edges, steps), note 36 (a clock without breakpoints, 29 % less a tb run), note 37 (generated nodesets for the model, half a model run), doc/notes/model.md failure 8; on 2 cores 295 CPU minutes come to about 150 minutes, past CI's 120 |
 | wake_logic_transistors | not built yet: the wake bench with the controller on transistors; it runs co-simulated (README, architecture notes) |
 <!-- gen:pending_other:end -->
 
@@ -477,16 +455,20 @@ The following limits apply to every figure above.
 - The rows that list the core simulate the drawn core's extraction with capacitance only. The bias,
   both OTAs, the comparator, the modulator's switches and capacitors and the logic are schematics.
 - The resolution is an estimate from `.noise` and kT/C, not a noisy conversion.
-- The active current is judged at tt 27 °C only, and it rises with temperature (section 6.1).
+- The active current is judged at tt 27 °C only, and it rises with temperature to 14.7 µA at 125 °C,
+  over the 10 µA of the specification (section 6.1).
 - The wake, tb and iact (vdda) benches run the controller co-simulated from its RTL. The controller
   runs on transistors only in the iact (vddd), rail and ipd benches.
+- The tb bench and iact's vdda run drive the slot clock as a sine, which sets no breakpoints, so the
+  controller's edges come up to one largest time step (0.2 µs in tb) late (doc/design-notes.md,
+  note 36).
 - Above about 5 °C the core works outside the fitted range of the npn13G2 card (section 3).
-- The decoder constants were fitted on 2026-12-20 from the core bench at the typical corner
-  (`model/namib/constants.json`). In the nominal model runs at tt of the run of section 4, VBE0 is
-  3.3 mV above the fit's table at 125 °C and 0.8 mV below it at −40 °C. That change is not a constant
-  factor on VBE0/ΔVBE, so the trim of α can't remove it. The trimmed error of that nominal circuit
-  is −1.09 °C at 125 °C, close to the mean of the 40 samples, so the systematic error of section 5.1
-  lies in the front end's curve and not in the mismatch.
+- The decoder constants are fitted on the extracted core at tt without mismatch
+  (`model/namib/constants.json`, which names the commit and run that made it). The fit's largest
+  residual is 0.09 °C, and the other corners are decoded with the same constants.
+- The controller's flow counts the flow DRC deck's global density and coverage rules apart
+  (`density_markers`, 15 in a block without fill); they are judged over the whole chip, whose fill
+  closes them (doc/notes/flow.md).
 - The model's block simulation does not carry the junction leakage of the sampling gates, and the
   model bench's samples do not include the comparator's offset. The conversion with a 10 mV
   comparator offset inserted (section 5.3) holds both rows there.
