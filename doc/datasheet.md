@@ -425,7 +425,9 @@ both ranges. The results are given below.
 
 The core is drawn and passes the kit's DRC and LVS. It is 52.80 × 57.10 µm, with the npn13G2 array
 at the bottom, the qa and qb channel above it, and the DEM and sense gates and the unit sources in
-columns at the top. The other blocks and the controller are not drawn yet.
+columns at the top. The other analog blocks are not drawn yet. The controller is placed and routed
+by the kit's OpenROAD flow on its own (192 × 192 µm, 794 cells, no routing or DRC violation and
+positive slack at the slow and fast corners; doc/notes/flow.md), and is not yet joined to the core.
 
 ![Layout of the core](core_layout.png)
 
