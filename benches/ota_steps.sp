@@ -18,9 +18,9 @@
 
 .param tslot=1.5625u tcyc=25u tr=10n
 .param tboost={3*25u + 9*1.5625u}
-* The CM steps come 24 and 32 cycles in (ncm1 in .control too): at tt and ss OTA1's output CM
-* is still falling from the start-up hold for about 15 cycles, which a step at cycle 4 read as the
-* loop's response.
+* The CM steps come 24 and 32 cycles in: at tt and ss OTA1's output CM is still falling from the
+* start-up hold for about 15 cycles, which a step at cycle 4 read as the loop's response. The
+* readings find the steps' cycles from the sources themselves.
 .param tcm1={24*25u - 1.5625u}
 .param tcm2={32*25u - 1.5625u}
 
@@ -129,7 +129,7 @@ son2  boutn   vcm   ini 0 swi
 .control
 set noaskquit
 set fail = 0
-save aoutp aoutn boutp boutn vcm vbn xo1.s1 xo1.vref xo1.cmc
+save aoutp aoutn boutp boutn vcm vbn vcmf1 vcmf2 xo1.s1 xo1.vref xo1.cmc
 tran 10n 1137.5u 0 100n
 let cm1 = (v(aoutp) + v(aoutn))/2
 let cm2 = (v(boutp) + v(boutn))/2
@@ -186,9 +186,21 @@ else
   end
   print boost_step_mv ota1_boost_overshoot_pct ota1_boost_settle_us
 end
-let ncm1 = 24
+* cycles of the two CM steps, 8 apart (the cmfb1 readings stop at the second)
+let ts1 = -1
+let ts2 = -1
+let vst1 = v(vcmf1) - v(vcm)
+let vst2 = v(vcmf2) - v(vcm)
+meas tran ts1 when vst1=5m rise=1
+meas tran ts2 when vst2=5m rise=1
+let ncm1 = floor((ts1 + 1.5625e-6)/25e-6 + 0.5)
+let ncm2 = floor((ts2 + 1.5625e-6)/25e-6 + 0.5)
+if ts1 < 0 or ts2 < 0 or abs(ncm2 - ncm1 - 8) > 0.5
+  echo "ota_steps: the CM steps are not where the readings expect them"
+  quit 1
+end
 let tc1 = ncm1*25e-6
-let tc2 = (ncm1 + 8)*25e-6
+let tc2 = ncm2*25e-6
 let k = 0
 let cmb = vector(ncm1)
 let ccb = vector(ncm1)

@@ -110,5 +110,6 @@ def run_macro(name, title, control, need, t_pd=T_PD, clock="pulse"):
     net_c, _ = drop_inert(net, d)
     sys.path.insert(0, os.path.dirname(__file__))
     from gen_ctrl_cosim import NAMES
-    _, vals = run_deck(d, name, macro_deck(title, hdr, net_c, NAMES, control(vddd), t_pd=t_pd, clock=clock), need)
+    deck = macro_deck(title, hdr, net_c, NAMES, control(vddd), t_pd=t_pd, clock=clock)
+    _, vals = run_deck(d, name, deck, need)
     return vals

@@ -53,8 +53,8 @@ def write_decks(path, path2, header, netlist, modulator_sp, vdd, t_run, nodeset=
     and the capacitor arrays), loaded with `source`. The OTA copies sit apart from the core, because
     their gate leakage on vbp moves dVBE.
     nodeset: a file of .nodeset lines (nodeset_file), sections c1 and c2 for the two circuits, the
-    starting point of every operating point. dump: (file 1, file 2), in place of the analyses one operating point
-    of each circuit at t_run in DEM state 0, written with wrnodev (gen_nodesets.py)."""
+    starting point of every operating point. dump: (file 1, file 2), in place of the analyses one
+    operating point of each circuit at t_run in DEM state 0, written with wrnodev (gen_nodesets.py)."""
     L2 = []
     b = L2.append
     _head(b, "* model bench, circuit 2: real bias, OTA1/OTA2 gain tests, int1 capacitor arrays", header, netlist)
@@ -166,32 +166,28 @@ def write_decks(path, path2, header, netlist, modulator_sp, vdd, t_run, nodeset=
         a(f"option temp={t_run}")
         a("op")
         a(f"wrnodev {dump[0]}")
-        a(f"source {path2}")
-        a("option reltol=1e-5")
-        a(f"option temp={t_run}")
-        a("op")
-        a(f"wrnodev {dump[1]}")
-        a('echo "deck_done = 1"')
-        a("quit 0")
-        a(".endc")
-        a(".end")
-        with open(path, "w") as f:
-            f.write("\n".join(L) + "\n")
-        return
-    for tag, temp in (("a", T_TRIM), ("b", t_run)):
-        a(f"option temp={temp}")
-        a(f"dc vsel 0 {N_STATES - 1} 1")
-        a(f'echo "plot_{tag}_dc = $curplot"')
-        a("let vb0 = v(vbe0)")
-        a("let dvu = (v(vbe0) - v(vbe1)) * 1e6")
-        for j in range(N_STATES):
-            a(f"let vb0_{tag}_{j} = vb0[{j}]")
-            a(f"let dvu_{tag}_{j} = dvu[{j}]")
-            a(f"print vb0_{tag}_{j} dvu_{tag}_{j}")
+    else:
+        for tag, temp in (("a", T_TRIM), ("b", t_run)):
+            a(f"option temp={temp}")
+            a(f"dc vsel 0 {N_STATES - 1} 1")
+            a(f'echo "plot_{tag}_dc = $curplot"')
+            a("let vb0 = v(vbe0)")
+            a("let dvu = (v(vbe0) - v(vbe1)) * 1e6")
+            for j in range(N_STATES):
+                a(f"let vb0_{tag}_{j} = vb0[{j}]")
+                a(f"let dvu_{tag}_{j} = dvu[{j}]")
+                a(f"print vb0_{tag}_{j} dvu_{tag}_{j}")
     a("* circuit 2, loaded with source: OTA tests and capacitor arrays")
     a(f"source {path2}")
     a("option reltol=1e-5")
-    for tag, temp in (("a", T_TRIM), ("b", t_run)):
+    if dump:
+        a(f"option temp={t_run}")
+        a("op")
+        a(f"wrnodev {dump[1]}")
+        temps = ()
+    else:
+        temps = (("a", T_TRIM), ("b", t_run))
+    for tag, temp in temps:
         a(f"option temp={temp}")
         a(f"ac dec 1 {F_GAIN} {F_CAP}")     # points 0.01 Hz ... 1 MHz: [0] gain, [8] caps
         a(f'echo "plot_{tag}_ac = $curplot"')
