@@ -63,7 +63,10 @@ def control(vddd):
     bits = "\n".join(f"meas tran bit_d{i} find v(d{i}) at=$&tq" for i in range(14))
     echo = "\n".join(f'echo "bit_d{i} = $&bit_d{i}"' for i in range(14))
     waves = "v(fb) v(busy) v(dec) v(xa.xmod.aoutp) v(xa.xmod.aoutn) v(xa.xmod.boutp) v(xa.xmod.boutn)"
-    return f"""save {waves} v(valid) v(krange) {' '.join(f'v(d{i})' for i in range(14))}
+    # ngspice cuts trtol from 7 to 1 for a circuit with XSPICE devices; 2 takes 11 % fewer Newton
+    # iterations with the same D word at tt 27 C (doc/design-notes.md)
+    return f"""set xtrtol=2
+save {waves} v(valid) v(krange) {' '.join(f'v(d{i})' for i in range(14))}
 tran 0.2u {T_STOP} uic
 let half = {vddd / 2}
 meas tran t_busy when v(busy)=half rise=1

@@ -7,14 +7,14 @@ import subprocess
 import sys
 
 ROOT = os.getcwd()
+sys.path.insert(0, os.path.join(ROOT, "model"))
+from namib import blocks  # noqa: E402
+
 RTL = ["rtl/namib_ctrl_cosim.sv", "rtl/namib_ctrl.sv", "rtl/namib_aon.sv", "rtl/namib_core.sv",
        "rtl/namib_icg.sv"]
 TCLK = 1.5625e-6          # 640 kHz slot clock
 T_PD = 5e-6               # pd falls here
 
-# Dummy npn13G2 with all four terminals on one net carry no current but cost simulation time, so the
-# co-simulated benches leave them out of their copy of the netlist.
-INERT = re.compile(r"^x\S+\s+(\S+)\s+\1\s+\1\s+\1\s+npn13G2\b.*$", re.I | re.M)
 ANALOG_PORTS = ("p1 p1b p1d p1db p2 p2b p2d p2db cf1 cf1b cf2 cf2b cmpclk fb fbb "
                 + " ".join(f"dem{i}" for i in range(9)) + " " + " ".join(f"dem{i}b" for i in range(9))
                 + " swp swpb chop chopb ksel kselb dec decb rst_int rst_intb bs")
@@ -40,12 +40,9 @@ def compile_ctrl(run_dir):
 
 
 def drop_inert(net, run_dir):
-    text = open(net).read()
-    n = len(INERT.findall(text))
+    # the inert dummies cost simulation time and carry no current (model/namib/blocks.py)
     path = os.path.join(run_dir, "cells_cosim.spice")
-    with open(path, "w") as f:
-        f.write(INERT.sub("* (inert dummy left out of this bench's copy: benches/lib/cosim.py)", text))
-    return path, n
+    return path, blocks.drop_inert(net, path)
 
 
 def clock_source(kind):

@@ -30,6 +30,20 @@ CAPS = {
 }
 SWINGS = {"z": 0.0, "p": +Y_SWING, "n": -Y_SWING}
 
+# A dummy npn13G2 with all four terminals on one net carries no current, but its inner nodes float,
+# so an operating point with dummies in it needs gmin stepping. Simulations leave them out of their
+# copy of the netlist.
+INERT = re.compile(r"^x\S+\s+(\S+)\s+\1\s+\1\s+\1\s+npn13G2\b.*$", re.I | re.M)
+
+
+def drop_inert(netlist, out):
+    """Write a copy of netlist without the inert dummies to out; returns how many were left out."""
+    text = open(netlist).read()
+    n = len(INERT.findall(text))
+    with open(out, "w") as f:
+        f.write(INERT.sub("* (inert dummy left out of this copy: model/namib/blocks.py)", text))
+    return n
+
 
 def dem_state(j):
     """Logic levels (0/1) of dem0..dem8 and swp in DEM state j = 9 swp + p."""
@@ -319,7 +333,9 @@ def simulate(run_dir, header, netlist, root, vdd, t_run, env=None, timeout=120, 
     process = process or (env or os.environ).get("SIGNOFF_PROCESS")
     if not process:
         raise BlockSimError("the process corner is not known (SIGNOFF_PROCESS is not set)")
-    write_decks(deck, deck2, header, netlist, os.path.join(root, "spice", "modulator.sp"), vdd, t_run,
+    cells = os.path.join(run_dir, "model_cells.spice")
+    drop_inert(netlist, cells)
+    write_decks(deck, deck2, header, cells, os.path.join(root, "spice", "modulator.sp"), vdd, t_run,
                 nodeset=nodeset_file(process, vdd))
 
     try:

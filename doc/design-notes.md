@@ -365,3 +365,30 @@ the failures met at the level of the macro, the controller and the benches.
     rest with the new ones. Fix: `benches/model_curve.py` reads the constants before and after its
     runs, names their date in its output, and fails when they differ. The curve was then run again
     on one set (`doc/notes/model.md`).
+46. **A model run still spent most of its time in gmin stepping after note 37 (2026-12-21).** Cause:
+    the extracted core carries the 20 dummy npn13G2 of the ring with all four terminals on vss. They
+    carry no current, but their inner nodes float, so every operating point of circuit 1 fell back to
+    dynamic gmin stepping (991 Newton iterations for the 30 °C sweep at tt 27 °C), not the missing
+    nodesets of the active devices' inner nodes. Fix: the block simulation leaves the inert dummies
+    out of its copy of the netlist, as the co-simulated benches already did (`drop_inert` in
+    model/namib/blocks.py, used by both). The same sweep then took 118 iterations, and a whole
+    nominal block simulation at tt 27 °C 0.84 s in place of 1.84 s, with ΔVBE 0.3 µV and VBE0
+    27 nV apart (the operating point's tolerance). The hot sweep at ff 125 °C still needs one gmin
+    stepping (about 600 iterations), since the nodesets were taken at −5 °C. The kit draws mismatch
+    instance by instance in netlist order, so without the 20 dummies every mismatch sample is a new
+    fixed-seed draw: the worst trimmed error moved from 0.98 °C at ss 125 °C to 0.96 °C at ff 125 °C
+    (signoff run, 2026-12-21). The 960 model runs took 25 minutes in place of 94 in the CI run of
+    48f496e, most of the difference being the machine (note 47).
+47. **The `tb` bench's run time, fourth round: XSPICE's trtol (2026-12-21).** ngspice cuts trtol
+    from 7 to 1 for the whole circuit when it holds XSPICE devices ("Reducing trtol to 1 for xspice
+    'A' devices" in every tb log), so the trtol values tried in note 13 never reached the run. The
+    control variable xtrtol sets it. On the whole tt 27 °C deck, alone on an idle core of this
+    machine: trtol 1, 248,462 Newton iterations, 61,455 accepted and 9,511 rejected time points,
+    329 s; xtrtol 2, 221,862 iterations, 53,743 and 6,488, 301 s, the same D word (7,077); xtrtol 3,
+    216,484 iterations, D 7,076; xtrtol 7, "timestep too small" at 1.618 ms. Kept: xtrtol 2 in tb.
+    The nine tb runs of the next `signoff run` gave the same X at every point as the CI run of
+    48f496e. In that run a slot without an edge took 7-8 time points (the 0.2 µs largest step) and a
+    slot with one 20-72, so a conversion's cost is the analog settling after each of the about seven
+    edges of a cycle, at about 40 time points an edge. The same machine gave 329 s for a tb run that
+    took 892-994 s in the CI run of 48f496e, so the benches' CPU total depends on the machine as much
+    as on the decks: 108 CPU minutes in all for that `signoff run` (tb 45, model 25, iact 7).
