@@ -4,40 +4,55 @@
 CORNER ?= tt
 TEMP   ?= 27
 CONFIG := signoff/namib.toml
+
+# ---- python environment ------------------------------------------------------
+# The project's venv comes first on the PATH of every recipe, so that signoff sim hands it to the
+# command benches too.
+VENV   := build/venv
+PY_ENV := $(VENV)/.installed
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON ?= python3
 
-.PHONY: tb wake model iact ipd resolution ota1_pm sim test rtl-test pytest ctrl ctrl-check constants signoff layout pex
+$(PY_ENV): requirements.txt
+	/usr/bin/python3 -m venv $(VENV) || { echo "make: no venv (Debian: apt-get install python3-venv)"; exit 1; }
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+.PHONY: tb wake model iact ipd resolution ota1_pm sim test rtl-test pytest ctrl ctrl-check constants signoff layout pex venv
+
+venv: $(PY_ENV)
 
 # ---- simulation --------------------------------------------------------------
-# every simulation goes through signoff sim
+# Every simulation goes through signoff sim. The benches that list the core simulate its extraction,
+# so they wait for the drawn core (CORE_VIEWS, below).
 
 # whole macro, controller co-simulated
-tb:
+tb: $(PY_ENV) core-views
 	signoff sim $(CONFIG) tb --corner $(CORNER) --at temp=$(TEMP)
 
-wake iact ipd resolution ota1_pm:
+wake iact ipd resolution ota1_pm: $(PY_ENV) core-views
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --at temp=$(TEMP)
 
 # the model's error curve: TEMP=start:stop:step, SAMPLES mismatch samples a temperature (40 if unset),
 # runs in OUT (build/model_curve/CORNER if unset)
 model: TEMP = -40:125:5
-model:
+model: $(PY_ENV) core-views
 	$(PYTHON) benches/model_curve.py --corner $(CORNER) --temp=$(TEMP) $(if $(SAMPLES),--samples $(SAMPLES)) \
 	    $(if $(OUT),--out $(OUT))
 
 # any bench: make sim BENCH=core CORNER=ss TEMP=-40
-sim:
+sim: $(PY_ENV) core-views
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --at temp=$(TEMP)
 
 # ---- controller --------------------------------------------------------------
 # synthesis to sg13g2_stdcell and the generated spice/namib_ctrl.sp
-ctrl:
+ctrl: $(PY_ENV)
 	yosys -q -c flow/synth.tcl > build/ctrl-synth.log 2>&1 || (tail -20 build/ctrl-synth.log; exit 1)
 	$(PYTHON) flow/ctrl2spice.py
 	cp build/ctrl/namib_ctrl.sp spice/namib_ctrl.sp
 
 # committed netlist against the RTL
-ctrl-check:
+ctrl-check: $(PY_ENV)
 	mkdir -p build
 	yosys -q -c flow/synth.tcl > build/ctrl-synth.log 2>&1 || (tail -20 build/ctrl-synth.log; exit 1)
 	$(PYTHON) flow/ctrl2spice.py
@@ -50,21 +65,21 @@ flow:
 
 # ---- model and tests ---------------------------------------------------------
 # decoder constants, written to model/namib/constants.json
-constants:
+constants: $(PY_ENV) core-views
 	$(PYTHON) model/fit_constants.py
 
 # the ctrl_rtl bench outside signoff, failing on any failed check or unknown output
-rtl-test:
+rtl-test: $(PY_ENV)
 	$(PYTHON) benches/ctrl_rtl.py --strict
 
-pytest:
+pytest: $(PY_ENV)
 	$(PYTHON) -m pytest -q tests
 
 # what .ci/run calls
 test: pytest rtl-test ctrl-check layout signoff
 
 # drawn core, then the whole macro
-signoff:
+signoff: $(PY_ENV) layout
 	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
@@ -74,16 +89,21 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 DRC_DECKS   := $(KIT_KLAYOUT)/tech/drc
 LAYOUT_DIR  := build/layout
 
+CORE_VIEWS  := $(LAYOUT_DIR)/core.gds $(LAYOUT_DIR)/core_pex.spice
+
+.PHONY: core-views
+core-views: $(CORE_VIEWS)
+
 $(LAYOUT_DIR)/core.gds: layout/core.py
 	mkdir -p $(LAYOUT_DIR)
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/core.py -rd out=$@
 
 # Magic's netlist gives the npn13G2 no selft, so the schematic's selft = 0 is put back.
-$(LAYOUT_DIR)/core_pex.spice: $(LAYOUT_DIR)/core.gds spice/core.sp layout/pex_selft.py
+$(LAYOUT_DIR)/core_pex.spice: $(LAYOUT_DIR)/core.gds spice/core.sp layout/pex_selft.py $(PY_ENV)
 	signoff extract signoff/core.toml core -j 1 -D own_extraction= --to $(LAYOUT_DIR)/magic
 	$(PYTHON) layout/pex_selft.py $(LAYOUT_DIR)/magic/core.spice $@
 
-layout: $(LAYOUT_DIR)/core.gds $(LAYOUT_DIR)/core_pex.spice
+layout: $(CORE_VIEWS)
 	rm -f $(LAYOUT_DIR)/drc_main.lyrdb $(LAYOUT_DIR)/drc_extra.lyrdb
 	klayout -b -r $(DRC_DECKS)/ihp-sg13g2.drc -rd input=$(CURDIR)/$< -rd topcell=core \
 	    -rd report=$(CURDIR)/$(LAYOUT_DIR)/drc_main.lyrdb -rd log=$(CURDIR)/$(LAYOUT_DIR)/drc_main.log \
