@@ -99,6 +99,10 @@ took 994 s against its 30-minute limit.
 
 ## Use
 
+On a fresh clone the first target that needs them makes the project's venv from `requirements.txt`
+(`build/venv`, first on the PATH of every recipe and so of the benches) and the drawn core's GDS and
+extraction (`build/layout/`). The venv needs Debian's `python3-venv`.
+
     make tb CORNER=ss TEMP=-40      # the whole macro, controller co-simulated: one decision, one conversion;
                                     # prints mu, the decoded temperature and its error
     make layout                     # the drawn core: GDS, its extraction and the kit's DRC (build/layout/)
@@ -124,8 +128,8 @@ RUN` and `python3 doc/plots.py RUN` rebuild the datasheet's tables and plots fro
 - ngspice 45 (with XSPICE `d_cosim` and Icarus's `ivlng`), Icarus Verilog, Yosys with `read_slang`,
   OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (its ihp-sg13g2 platform), KLayout (the
   kit's PCells and DRC decks) and Magic (the extraction that signoff runs), the IHP SG13G2 kit under
-  `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest (`requirements.txt`; `.ci/run`
-  installs them).
+  `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest (`requirements.txt`; the Makefile
+  installs them into `build/venv`).
 
 ## Pins and interface
 
