@@ -75,11 +75,18 @@ def run_name(corner, temp=None, sample=None):
 
 
 def parse_where(where):
-    """'tt temp=-40' -> ('tt', -40.0); 'ff' -> ('ff', None); a sampled row's suffix is dropped."""
-    m = re.match(r"^(\w+)(?: temp=(-?[0-9.]+))?(?:, .*)?$", where)
+    """'tt temp=-40' -> ('tt', -40.0); 'ff' -> ('ff', None); a sampled row's suffix and a row's
+    supply conditions (vdd=1.32) are dropped."""
+    m = re.match(r"^(\w+)(?: temp=(-?[0-9.]+))?((?: \w+=-?[0-9.]+)*)(?:, .*)?$", where)
     if not m:
         raise RunError(f"cannot read the place {where!r}")
     return m.group(1), (float(m.group(2)) if m.group(2) else None)
+
+
+def supply_of(where):
+    """The analog supply that a place names (vdd=1.32), or None at the corner's own."""
+    m = re.search(r"\bvdd=(-?[0-9.]+)", where)
+    return float(m.group(1)) if m else None
 
 
 class Spec:
@@ -122,10 +129,12 @@ class Folder:
         self.out = out
         self._logs = {}
 
-    def run_dir(self, bench, corner, temp=None, sample=None):
+    def run_dir(self, bench, corner, temp=None, sample=None, rname=None):
+        """The run folder of a place, or of the run named rname (a run with more conditions than a
+        temperature and a sample, such as tt_temp_125_vdd_1.32_vddd_1.32)."""
         base = os.path.join(self.out, "spec", bench)
-        names = [run_name(corner, temp, sample)]
-        if temp is not None:
+        names = [rname or run_name(corner, temp, sample)]
+        if temp is not None and rname is None:
             # signoff sim names a temperature given on its command line as a float
             names.append(f"{corner}_temp_{float(temp)}" + ("" if sample is None else f"_sample_{sample}"))
         for name in names:
@@ -139,8 +148,8 @@ class Folder:
             raise RunError(f"no runs of bench {bench} in {self.out}")
         return sorted(os.listdir(base))
 
-    def log(self, bench, corner, temp=None, sample=None):
-        d = self.run_dir(bench, corner, temp, sample)
+    def log(self, bench, corner, temp=None, sample=None, rname=None):
+        d = self.run_dir(bench, corner, temp, sample, rname)
         if d not in self._logs:
             logs = [p for p in (os.path.join(d, "command.log"), os.path.join(d, "run.log")) if os.path.isfile(p)]
             if not logs:
@@ -148,17 +157,17 @@ class Folder:
             self._logs[d] = parse_log(logs[0])
         return self._logs[d]
 
-    def failed(self, bench, corner, temp=None, sample=None):
+    def failed(self, bench, corner, temp=None, sample=None, rname=None):
         """A run whose log says that it failed: its figures are void, whatever it printed first."""
-        d = self.run_dir(bench, corner, temp, sample)
+        d = self.run_dir(bench, corner, temp, sample, rname)
         for name in ("command.log", "run.log"):
             path = os.path.join(d, name)
             if os.path.isfile(path) and any(FAILED.search(line.strip()) for line in open(path, errors="replace")):
                 return True
         return False
 
-    def first_line(self, bench, corner, temp=None):
-        d = self.run_dir(bench, corner, temp)
+    def first_line(self, bench, corner, temp=None, rname=None):
+        d = self.run_dir(bench, corner, temp, rname=rname)
         for name in ("command.log", "run.log"):
             path = os.path.join(d, name)
             if os.path.isfile(path):
@@ -167,17 +176,17 @@ class Folder:
                     return lines[0]
         raise RunError(f"empty log in {d}")
 
-    def getter(self, bench, corner, temp=None):
+    def getter(self, bench, corner, temp=None, rname=None):
         """The figures of one run by name."""
-        return lambda name: self.get(bench, name, corner, temp)
+        return lambda name: self.get(bench, name, corner, temp, rname=rname)
 
     def has(self, bench, name, corner, temp=None, sample=None):
         values = self.log(bench, corner, temp, sample).get(name)
         return bool(values) and all(v is not None for v in values)
 
-    def get(self, bench, name, corner, temp=None, sample=None):
-        values = self.log(bench, corner, temp, sample).get(name)
-        where = run_name(corner, temp, sample)
+    def get(self, bench, name, corner, temp=None, sample=None, rname=None):
+        values = self.log(bench, corner, temp, sample, rname).get(name)
+        where = rname or run_name(corner, temp, sample)
         if not values or any(v is None for v in values):
             raise RunError(f"{bench}.{name} not read at {where} in {self.out}")
         if any(not close(v, values[0]) for v in values):
@@ -199,6 +208,7 @@ class Run(Folder):
         if git.returncode != 0 or not self.commit:
             raise RunError(f"no commit for the checkout {self.repo}: {git.stderr.strip()}")
         self.specs = self._read_specs()
+        self.corner_vdd = self._read_corner_vdd()
         self.table = self._read_table()
         self.values = self._read_values()
         self.items = {item["name"]: item for item in self.report["checks"]["spec"]["items"]}
@@ -213,6 +223,10 @@ class Run(Folder):
                 for raw in tomllib.load(f).get("spec", []):
                     specs[raw["name"]] = Spec(raw, locked)
         return specs
+
+    def _read_corner_vdd(self):
+        with open(need_file(os.path.join(self.repo, "signoff", "namib.limits.toml")), "rb") as f:
+            return {c["name"]: c["vdd"] for c in tomllib.load(f).get("corner", [])}
 
     def _read_table(self):
         rows = {}
@@ -255,7 +269,7 @@ class Run(Folder):
 
     def failed_runs(self, bench, row):
         """Names of the bench's failed runs; their count must be the one that the report gives for row."""
-        failed = [r for r in self.runs(bench) if self.failed(bench, *split_run(r))]
+        failed = [r for r in self.runs(bench) if self.failed(bench, None, rname=r)]
         if len(failed) != self.failed_points(row):
             raise RunError(f"{bench}: {len(failed)} runs say they failed, the report counts "
                            f"{self.failed_points(row)} for {row}")
@@ -349,7 +363,9 @@ def unit(text):
 
 def place(where):
     corner, temp = parse_where(where)
-    return corner if temp is None else f"{corner}, {deg(temp)} °C"
+    text = corner if temp is None else f"{corner}, {deg(temp)} °C"
+    vdd = supply_of(where)
+    return text if vdd is None else f"{text}, {vdd:.2f} V"
 
 
 def table(header, rows):
@@ -505,29 +521,39 @@ def block_resolution(run):
 IACT_FIGURES = ("i_vdda_ua", "i_vddd_ua", "i_active_ua", "vddl_min_v")
 
 
-def iact_row(folder, temp, label, notes):
-    if folder.failed("iact", "tt", temp):
-        reason = short_reason(folder.first_line("iact", "tt", temp))
-        notes.append(f"The run at tt, {deg(temp)} °C ({label}) gave no figure: \"{reason}\".")
-        return [deg(temp)] + ["run failed"] * len(IACT_FIGURES) + [label]
-    g = folder.getter("iact", "tt", temp)
-    return [deg(temp), fixed(g("i_vdda_ua"), 3), fixed(g("i_vddd_ua"), 3), fixed(g("i_active_ua"), 3),
-            fixed(g("vddl_min_v"), 4), label]
+def iact_row(folder, rname, supply, label, notes):
+    corner, cond = run_conditions(rname)
+    head = [corner, deg(cond["temp"]), f"{supply:.2f}"]
+    if folder.failed("iact", None, rname=rname):
+        reason = short_reason(folder.first_line("iact", None, rname=rname))
+        notes.append(f"The run at {place(where_of(rname))} ({label}) gave no figure: \"{reason}\".")
+        return head + ["run failed"] * len(IACT_FIGURES) + [label]
+    g = folder.getter("iact", None, rname=rname)
+    return head + [fixed(g("i_vdda_ua"), 3), fixed(g("i_vddd_ua"), 3), fixed(g("i_active_ua"), 3),
+                   fixed(g("vddl_min_v"), 4), label]
+
+
+def log_stamp(folder, bench, rname):
+    return utc_stamp(need_file(os.path.join(folder.run_dir(bench, None, rname=rname), "command.log")))
 
 
 def block_current(run, extra):
-    notes = []
-    rows = {27.0: iact_row(run, 27, f"signoff run, {run.stamp}, {run.commit}", notes)}
+    """Every iact run of the sign-off and of the extra signoff sim folder, by corner, supply and
+    temperature."""
+    notes, rows = [], {}
+    folders = [(run, lambda _: f"signoff run, {run.stamp}, {run.commit}")]
     if extra is not None:
         sim, commit = extra
-        for name in sim.runs("iact"):
-            corner, temp, _ = split_run(name)
-            if corner != "tt" or temp is None:
-                raise RunError(f"iact run {name} in {sim.out} is not at tt and a temperature")
-            stamp = utc_stamp(need_file(os.path.join(sim.run_dir("iact", "tt", temp), "command.log")))
-            rows[temp] = iact_row(sim, temp, f"signoff sim, {stamp}, {commit}", notes)
-    lines = table(["T (°C)", "vdda (µA)", "vddd (µA)", "Both pins (µA)", "Logic rail minimum (V)", "Run"],
-                  [rows[t] for t in sorted(rows)])
+        folders.append((sim, lambda r: f"signoff sim, {log_stamp(sim, 'iact', r)}, {commit}"))
+    for folder, label in folders:
+        for rname in folder.runs("iact"):
+            corner, cond = run_conditions(rname)
+            if "temp" not in cond or "sample" in cond:
+                raise RunError(f"iact run {rname} in {folder.out} has no temperature, or is a sample")
+            supply = cond.get("vdd", run.corner_vdd[corner])
+            rows[(CORNERS.index(corner), supply, cond["temp"])] = iact_row(folder, rname, supply, label(rname), notes)
+    lines = table(["Corner", "T (°C)", "Supply (V)", "vdda (µA)", "vddd (µA)", "Both pins (µA)",
+                   "Logic rail minimum (V)", "Run"], [rows[k] for k in sorted(rows)])
     for note in notes:
         lines += ["", note]
     return lines
@@ -626,7 +652,7 @@ def block_pending(run):
             total = len(run.runs(spec.bench))
             for rname in run.runs(spec.bench):
                 if rname not in failed:
-                    measured.append((run.get(spec.bench, spec.value_name, *split_run(rname)), rname))
+                    measured.append((run.get(spec.bench, spec.value_name, None, rname=rname), rname))
         if measured:
             pick = max if spec.max is not None else min
             value, rname = pick(measured)
@@ -638,16 +664,27 @@ def block_pending(run):
     return table(["Row", "Status", "Worst figure where measured", "Reason"], rows)
 
 
-def split_run(rname):
-    m = re.match(r"^(\w+?)(?:_temp_(-?[0-9.]+))?(?:_sample_(\d+))?$", rname)
+def run_conditions(rname):
+    """'tt_temp_125_vdd_1.32_sample_3' -> ('tt', {'temp': 125.0, 'vdd': 1.32, 'sample': 3.0})."""
+    m = re.match(r"^([a-z]+)((?:_[a-z]+_-?[0-9.]+)*)$", rname)
     if not m:
         raise RunError(f"cannot read the run name {rname}")
-    return m.group(1), (float(m.group(2)) if m.group(2) else None), (int(m.group(3)) if m.group(3) else None)
+    return m.group(1), {k: float(v) for k, v in re.findall(r"_([a-z]+)_(-?[0-9.]+)", m.group(2))}
+
+
+def split_run(rname):
+    """(corner, temperature, sample) of a run with no condition but those."""
+    corner, cond = run_conditions(rname)
+    other = set(cond) - {"temp", "sample"}
+    if other:
+        raise RunError(f"run {rname} has conditions besides temperature and sample: {sorted(other)}")
+    sample = cond.get("sample")
+    return corner, cond.get("temp"), (None if sample is None else int(sample))
 
 
 def where_of(rname):
-    corner, temp, _ = split_run(rname)
-    return corner if temp is None else f"{corner} temp={temp:g}"
+    corner, cond = run_conditions(rname)
+    return " ".join([corner] + [f"{k}={v:g}" for k, v in cond.items() if k != "sample"])
 
 
 def block_pending_other(run):

@@ -19,7 +19,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from gen_datasheet import (CORNERS, MODEL_TEMPS, SAMPLES, Folder, Run, RunError,  # noqa: E402
-                           split_run, utc_stamp, need_file)
+                           run_conditions, utc_stamp, need_file)
 
 OUT = "doc"
 DPI = 100
@@ -147,34 +147,42 @@ def iact_points(run, extra):
     points, failed = [], []
     for folder, label in folders:
         for name in folder.runs("iact"):
-            corner, temp, _ = split_run(name)
+            corner, cond = run_conditions(name)
+            supply = cond.get("vdd", run.corner_vdd[corner])
             if corner != "tt":
                 continue
-            if folder.failed("iact", corner, temp):
-                reason = folder.first_line("iact", corner, temp)
-                print(f"plots: iact at tt {temp:g} C left out, the run failed: {reason}")
-                failed.append(temp)
+            if folder.failed("iact", None, rname=name):
+                reason = folder.first_line("iact", None, rname=name)
+                print(f"plots: iact {name} left out, the run failed: {reason}")
+                failed.append((cond["temp"], supply))
                 continue
-            points.append((temp, folder.get("iact", "i_vdda_ua", corner, temp),
-                           folder.get("iact", "i_vddd_ua", corner, temp), label))
+            points.append((cond["temp"], supply, folder.get("iact", "i_vdda_ua", None, rname=name),
+                           folder.get("iact", "i_vddd_ua", None, rname=name), label))
     return sorted(points), sorted(failed)
 
 
 def plot_current(run, extra):
     points, failed = iact_points(run, extra)
     fig, (ax, bx) = plt.subplots(1, 2, figsize=(9.0, 3.4), gridspec_kw={"width_ratios": [3, 2]})
-    temps = [p[0] for p in points]
-    vdda = np.array([p[1] for p in points])
-    vddd = np.array([p[2] for p in points])
-    ax.plot(temps, vdda + vddd, color="k", marker="o", lw=1.4, label="both pins")
-    ax.plot(temps, vdda, color=COLOURS["tt"], marker="s", lw=1.0, label="vdda")
-    ax.plot(temps, vddd, color=COLOURS["ff"], marker="^", lw=1.0, label="vddd")
-    ax.axhline(10, color="0.2", lw=0.9, label="limit 10 µA, judged at 27 °C")
+    top = 12.0
+    nominal = run.corner_vdd["tt"]
+    for supply, style, tag in ((nominal, "-", f"{nominal:.2f} V"), (1.32, ":", "1.32 V")):
+        at = [p for p in points if abs(p[1] - supply) < 1e-6]
+        if not at or (supply == 1.32 and abs(nominal - 1.32) < 1e-6):
+            continue
+        temps = [p[0] for p in at]
+        vdda = np.array([p[2] for p in at])
+        vddd = np.array([p[3] for p in at])
+        ax.plot(temps, vdda + vddd, color="k", marker="o", ls=style, lw=1.4, label=f"both pins, {tag}")
+        ax.plot(temps, vdda, color=COLOURS["tt"], marker="s", ls=style, lw=1.0, label=f"vdda, {tag}")
+        ax.plot(temps, vddd, color=COLOURS["ff"], marker="^", ls=style, lw=1.0, label=f"vddd, {tag}")
+        top = max(top, 1.15 * float(np.max(vdda + vddd)))
+    ax.axhline(10, color="0.2", lw=0.9, label="limit 10 µA")
     ax.set_xlim(-50, 135)
-    ax.set_ylim(0, max(12.0, 1.15 * float(np.max(vdda + vddd))))
+    ax.set_ylim(0, top)
     ax.set_xlabel("Temperature (°C)")
     ax.set_ylabel("Active current (µA)")
-    ax.set_title("Converting, tt 1.20 V", fontsize=10)
+    ax.set_title("Converting, tt", fontsize=10)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7, loc="upper left")
 
@@ -191,8 +199,8 @@ def plot_current(run, extra):
     bx.grid(alpha=0.3, axis="y")
     bx.legend(fontsize=7, loc="upper left")
     fig.tight_layout(rect=(0, 0.05, 1, 1))
-    runs = "; ".join(sorted({p[3] for p in points}))
-    gone = "".join(f"; tt {t:g} °C run failed" for t in failed)
+    runs = "; ".join(sorted({p[4] for p in points}))
+    gone = "".join(f"; tt {t:g} °C {v:.2f} V run failed" for t, v in failed)
     return save(fig, "supply_current.png", f"iact: {runs}{gone}; ipd: {run_label(run)}; extracted core")
 
 
