@@ -4,17 +4,33 @@
 .subckt bias vdd vss pd pdb vbp vbn vbpc vbnc vcm
 
 *--- loop: vbp diode over M2 and R1 -----------------------------------
-xmp1  vbp  vbp  vdd  vdd  sg13_lv_pmos w=1u    l=4u          ; unit PMOS diode
+* M1, M2 and the PMOS pair are series-parallel arrays of unit devices. Their VT mismatch in weak
+* inversion moves VBE0 by a temperature-independent amount, which the alpha-trim cannot remove;
+* 16 units cut it to a quarter and keep the unit's own characteristic (one w=4u l=16u device
+* carries a different current at the same VGS).
+xmp1a p1a  vbp  vdd  vdd  sg13_lv_pmos w=1u    l=4u   m=4    ; 4 x 4 units, unit W/L
+xmp1b p1b  vbp  p1a  vdd  sg13_lv_pmos w=1u    l=4u   m=4
+xmp1c p1c  vbp  p1b  vdd  sg13_lv_pmos w=1u    l=4u   m=4
+xmp1d vbp  vbp  p1c  vdd  sg13_lv_pmos w=1u    l=4u   m=4
 xsw1  vbp  pd   n1   vdd  sg13_lv_pmos w=1u    l=0.13u       ; pd switch
 xm2c  n1   vbnc n1c  vss  sg13_lv_nmos w=16u   l=0.5u ng=4   ; cascode: M2's VDS off vdd
-xm2   n1c  vbn  nr   vss  sg13_lv_nmos w=8u    l=4u   ng=8   ; 8 x unit
+xm2a  n1c  vbn  m2a  vss  sg13_lv_nmos w=1u    l=4u   m=32   ; 4 x 32 units, 8 x M1's W/L
+xm2b  m2a  vbn  m2b  vss  sg13_lv_nmos w=1u    l=4u   m=32
+xm2c2 m2b  vbn  m2c  vss  sg13_lv_nmos w=1u    l=4u   m=32
+xm2d  m2c  vbn  nr   vss  sg13_lv_nmos w=1u    l=4u   m=32
 xr1   nr   vss  vss  rhigh w=0.5u l=138u b=0                  ; sets I_u
 
 *--- loop: mirror into the vbn diode ----------------------------------
-xmp2  n2   vbp  vdd  vdd  sg13_lv_pmos w=1u    l=4u          ; unit mirror
+xmp2a p2a  vbp  vdd  vdd  sg13_lv_pmos w=1u    l=4u   m=4    ; as xmp1
+xmp2b p2b  vbp  p2a  vdd  sg13_lv_pmos w=1u    l=4u   m=4
+xmp2c2 p2c vbp  p2b  vdd  sg13_lv_pmos w=1u    l=4u   m=4
+xmp2d n2   vbp  p2c  vdd  sg13_lv_pmos w=1u    l=4u   m=4
 xsw2  n2   pd   n2s  vdd  sg13_lv_pmos w=1u    l=0.13u       ; pd switch
 xmp2c n2s  vbpc vbn  vdd  sg13_lv_pmos w=4u    l=0.5u        ; cascode: xmp2's VSD off vdd
-xm1   vbn  vbn  vss  vss  sg13_lv_nmos w=1u    l=4u          ; unit NMOS diode
+xm1a  vbn  vbn  m1a  vss  sg13_lv_nmos w=1u    l=4u   m=4    ; 4 x 4 units, unit W/L
+xm1b  m1a  vbn  m1b  vss  sg13_lv_nmos w=1u    l=4u   m=4
+xm1c  m1b  vbn  m1c  vss  sg13_lv_nmos w=1u    l=4u   m=4
+xm1d  m1c  vbn  vss  vss  sg13_lv_nmos w=1u    l=4u   m=4
 
 *--- vbnc -------------------------------------------------------------
 xmp3  n3   vbp  vdd  vdd  sg13_lv_pmos w=1u    l=4u          ; unit mirror
