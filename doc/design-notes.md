@@ -392,3 +392,42 @@ the failures met at the level of the macro, the controller and the benches.
     edges of a cycle, at about 40 time points an edge. The same machine gave 329 s for a tb run that
     took 892-994 s in the CI run of 48f496e, so the benches' CPU total depends on the machine as much
     as on the decks: 108 CPU minutes in all for that `signoff run` (tb 45, model 25, iact 7).
+48. **A resistor of opposite temperature coefficient cannot cancel rhigh in R1 (2026-12-21).**
+    A deck of the kit's resistors at tt gave rhigh (w = 0.5 µm, l = 138 µm) 520.3, 447.2 and
+    355.4 kΩ at −40, 27 and 125 °C (tc1 −2300 ppm/K in the card), rppd +2.8 % over the same range
+    (+170 ppm/K) and rsil +65 % (+3100 ppm/K) at about 7 Ω a square. Cancelling the 165 kΩ that R1
+    loses from −40 to 125 °C takes about 44,600 squares of rsil or 23,500 of rppd in series, several
+    millimetres of 0.5 µm track. Fix: none in series. A near-PTAT current needs R1 in rppd alone.
+49. **The MOS beta multiplier on an rppd R1 stays super-PTAT (2026-12-21).** With R1 in rppd
+    (1000-1100 µm) I_u rose 1.86 to 2.0 times from −40 to 125 °C at tt for M1 from W/L 1/32 to 1,
+    against 1.71 for PTAT. The voltage across R1 was 1.09-1.20 times UT·ln 8 cold and 1.27-1.39
+    times hot in every size, so the excess is not moderate inversion that a wider M1 would remove.
+    Fix: none kept (note 50).
+50. **A PTAT bias from an npn pair misses wake_dvbe_settled at ff 125 °C (2026-12-22).** Q1 and
+    eight Q2 on an rppd R1 (1175 µm) gave I_u 81.6 to 134.5 nA at tt, a rise of 1.65 times (ss 1.68,
+    ff 1.53), 71.4 nA at ss −40 °C, and 4.58 µA from vdda at tt 125 °C and 1.32 V (iact, against
+    10.09 µA). Its VBE0 spread scaled 1.322 times from 30 to 125 °C (ss, 40 samples). The wake bench
+    then read ΔVBE 39.8 µV from settled at ff 125 °C (row 20 µV), and 30.6 and 26.8 µV with I_u raised
+    1.3 and 1.5 times. Cause: at 125 °C the ΔVBE of slot 0 depends on the state of the slot before
+    it (73.79 against 73.83 mV in alternate cycles at ff 125 °C, equal within 1 µV at −40 °C), and
+    the 1-unit side works this residue off with a gm of I_u/UT, so it grows as I_u falls. The core
+    bench's sampled ΔVBE error at ff 125 °C went from 5.3 µV (rhigh bias) to 16.5 µV. With the
+    lower current OTA2's gain at 0.2 V of swing also fell to 27 dB at ff 125 °C, because the pair's
+    VSG no longer left the high output in saturation (w = 8 µm, l = 8 µm restored 41.5 dB). Fix:
+    none in the bias. The released bias keeps the rhigh reference and its current, since the
+    residue of the 1-unit side has to settle faster in the core before I_u can fall at 125 °C. The
+    PTAT design is kept at commit fe600bd (branch bias-ptat).
+51. **One w = 4 µm, l = 16 µm device in place of the unit vbn diode gave the unit mirrors the wrong
+    current (2026-12-22).** With M1 and the loop's PMOS as single devices of the unit W/L and 16
+    times the area, a unit NMOS mirror on vbn carried 10.9 nA for I_u = 78.2 nA at ss −40 °C and
+    27.5 for 110 nA at tt −40 °C, since the threshold depends on the length. Fix: arrays of unit
+    devices, four in series and four in parallel. The unit mirror then carries 86.0 nA for 77.6 nA
+    at ss −40 °C (bias bench).
+52. **The arrayed vbn diode makes vcm overshoot 491 mV at start-up (ff −40 °C, 2026-12-22).** Cause:
+    the 64 µm² of gate on vbn slow the follower's sink while the start-up has vbp pulled down, so the
+    replica's gate and vcm follow the overshoot of the PMOS currents (80 mV before the arrays,
+    253 mV with M1 and M2 at 2 × 2 units, 183 mV with every array at 2 × 2). Tried: 1.2 pF on the
+    follower's gate in place of 0.3 pF gave 63 mV, but at busy vcm was then 3.3 mV and OTA1's output
+    common mode 27 mV from settled at ss −40 °C, so wake_vcm_settled and wake_cm1_settled were missed.
+    Not kept. The overshoot is open (doc/notes/biascore.md, section 8). It lasts under 10 µs and no
+    row sees it, since the wake rows are met at every corner.
