@@ -5,9 +5,9 @@
 
 *--- loop: vbp diode over M2 and R1 -----------------------------------
 * M1, M2 and the PMOS pair are series-parallel arrays of unit devices. Their VT mismatch in weak
-* inversion moves VBE0 by a temperature-independent amount, which the alpha-trim cannot remove;
-* 16 units cut it to a quarter and keep the unit's own characteristic (one w=4u l=16u device
-* carries a different current at the same VGS).
+* inversion moves VBE0 by an amount that does not scale with temperature, so the alpha-trim cannot
+* remove it. Sixteen units cut it to a quarter and keep the unit's own threshold, which a single
+* w=4u l=16u device does not. Each m group is one mismatch draw with the spread of its mean.
 xmp1a p1a  vbp  vdd  vdd  sg13_lv_pmos w=1u    l=4u   m=4    ; 4 x 4 units, unit W/L
 xmp1b p1b  vbp  p1a  vdd  sg13_lv_pmos w=1u    l=4u   m=4
 xmp1c p1c  vbp  p1b  vdd  sg13_lv_pmos w=1u    l=4u   m=4
