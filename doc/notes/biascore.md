@@ -81,12 +81,14 @@ PTAT current (R28, doc/design-notes.md, notes 48 to 50). The larger gates on vbp
 start-up from about 2 µs to 4-7 µs.
 
 The drains of the loop's devices sit well clear of the supply. At ss −40 °C M2 has 72 mV of VDS
-(3.6 UT, enough for weak-inversion saturation) and the mirror into the vbn diode 151 mV of VSD;
-at ff 125 °C they have 281 and 541 mV. The follower copies the replica within 13 mV (vcm − vcmr
+(3.6 UT, enough for weak-inversion saturation) and the mirror into the vbn diode 151 mV of VSD,
+and at ff 125 °C they have 281 and 541 mV. The follower copies the replica within 13 mV (vcm − vcmr
 from −6.6 mV at ss −40 °C to +12.2 mV at ff 125 °C). A unit NMOS mirror on vbn carries 3 to 11 %
 more than I_u cold (86.0 nA for 77.6 nA at ss −40 °C) and within 3 % hot. The whole macro in
 power-down (`ipd`, ff 125 °C, 2026-12-22 00:18 UTC, the same circuit at commit 37f038e) draws
-1.627 µA, 0.085 µA of it from vdda.
+1.627 µA, 0.085 µA of it from vdda. The running macro (`iact`, commit 91181ec) draws 5.21 µA from
+vdda and 6.97 µA in all at tt 27 °C (run of 2026-12-22 00:22-00:30 UTC), and 9.74 µA from vdda at
+tt 125 °C with both supplies at 1.32 V (00:30-00:36 UTC), against 10.09 µA before the arrays.
 
 A second bias in the same bench runs from a supply held at 1.08 V and then ramped to 1.32 V, with
 a unit PMOS into one npn13G2 standing for one device of the core's eight-unit side. The following
@@ -113,7 +115,7 @@ over the range, through the follower's drain voltage.
 
 Mu's current can be read from z: Md is a unit mirror of vbn in weak inversion, so
 I_Mu/I_u = 1 − exp(−z/UT). The largest z is 5.5 mV at 1.32 V and −40 °C (UT = 20.1 mV), a ratio
-of 0.24; before the start-up was reworked z was 310 mV there and the ratio about 1 (R13).
+of 0.24. Before the start-up was reworked z was 310 mV there and the ratio about 1 (R13).
 
 ## 3. Start-up
 
@@ -177,7 +179,7 @@ removed exactly, and a spread that does not scale is left as an error that grows
 (R38). The following table gives the 3σ spread of VBE0 (the mean over the nine DEM states) of the
 bias and the core alone, DC at ss, 12 fixed-seed mismatch samples, with the mismatch switched on in
 one device group at a time (a review deck through `signoff sim --samples 12`, mm_ok set per
-instance in a copy of the two cells; the deck is not in the repository). The runs are of
+instance in a copy of the two cells, a deck that is not in the repository). The runs are of
 2026-12-22 00:10 UTC at commit 5f44021 and 00:13 UTC on the arrays of commit 37f038e.
 
 | Group with mismatch | 5f44021, 30 °C mV | 5f44021, 125 °C mV | ratio | arrays, 30 °C mV | arrays, 125 °C mV | ratio |
@@ -207,7 +209,7 @@ were refitted on this bias (`make constants`).
 The spread now scales within 2.4 % of PTAT, and the 3σ of the trimmed error at 125 °C falls by
 38 %. The mean at 125 °C is the nominal circuit's own error against its fitted constants
 (model_nominal 0.33 °C, 0.32 °C before). The same run gives −0.049 … +0.170 °C at ss −40 °C,
-and the run of 2026-12-22 00:28 UTC at ff 125 °C gives −0.357 … +0.733 °C (mean +0.188, 3σ 0.545;
+and the run of 2026-12-22 00:28 UTC at ff 125 °C gives −0.357 … +0.733 °C (mean +0.188, 3σ 0.545,
 VBE0 3σ 3.10 mV).
 
 ## 6. Failures met, with cause and fix
@@ -263,7 +265,7 @@ about 1 mK, the same on both sides within a swap.
 ## 8. Open points
 
 - I_u still rises 2.9 times from −40 to 125 °C at tt (section 2), so the vdda current at 125 °C is
-  about twice that at 27 °C (R28). A PTAT bias from an npn pair on an rppd R1 halves it (4.58 µA
+  about twice that at 27 °C (9.74 µA at tt 125 °C and 1.32 V, section 2, R28). A PTAT bias from an npn pair on an rppd R1 halves it (4.58 µA
   from vdda at tt 125 °C and 1.32 V), but with it ΔVBE at ff 125 °C is 39.8 µV from settled at busy
   (wake_dvbe_settled, 20 µV). The 1-unit side of the core has to settle faster at 125 °C before
   I_u can fall there (doc/design-notes.md, notes 48 to 50).
