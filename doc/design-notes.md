@@ -405,10 +405,11 @@ the failures met at the level of the macro, the controller and the benches.
     Fix: none kept (note 50).
 50. **A PTAT bias from an npn pair misses wake_dvbe_settled at ff 125 °C (2026-12-22).** Q1 and
     eight Q2 on an rppd R1 (1175 µm) gave I_u 81.6 to 134.5 nA at tt, a rise of 1.65 times (ss 1.68,
-    ff 1.53), 71.4 nA at ss −40 °C, and 4.58 µA from vdda at tt 125 °C and 1.32 V (iact, against
-    10.09 µA). Its VBE0 spread scaled 1.322 times from 30 to 125 °C (ss, 40 samples). The wake bench
-    then read ΔVBE 39.8 µV from settled at ff 125 °C (row 20 µV), and 30.6 and 26.8 µV with I_u raised
-    1.3 and 1.5 times. Cause: at 125 °C the ΔVBE of slot 0 depends on the state of the slot before
+    ff 1.53), 71.4 nA at ss −40 °C, and 4.58 µA from vdda at tt 125 °C and 1.32 V (iact at commit
+    12a134e, 2026-12-21 23:36 UTC, against 10.09 µA). Its VBE0 spread scaled 1.322 times from 30 to
+    125 °C (model at ss, 40 samples, 23:41 UTC). The wake bench then read ΔVBE 39.8 µV from settled
+    at ff 125 °C (row 20 µV, commit 97fdc69, 23:50 UTC), and 30.6 and 26.8 µV with I_u raised 1.3 and
+    1.5 times (copies of that commit with R1 at 900 and 783 µm, 2026-12-22 00:02 UTC). Cause: at 125 °C the ΔVBE of slot 0 depends on the state of the slot before
     it (73.79 against 73.83 mV in alternate cycles at ff 125 °C, equal within 1 µV at −40 °C), and
     the 1-unit side works this residue off with a gm of I_u/UT, so it grows as I_u falls. The core
     bench's sampled ΔVBE error at ff 125 °C went from 5.3 µV (rhigh bias) to 16.5 µV. With the

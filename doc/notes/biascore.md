@@ -74,7 +74,7 @@ settled, the supply current of the block, the start-up time from a zero state an
 | ff 27 | 223.8 | 0.412 | 3.37 | 1.185 | 3.8 | 4.4 | 1.82 |
 | ff 125 | 418.3 | 0.477 | 1.86 | 2.203 | 5.1 | 3.4 | 45.2 |
 
-The arrays moved I_u by +7 % at −40 °C and −4 % at 125 °C against the single unit devices (94.7,
+The arrays moved I_u at tt by +7 % at −40 °C and −4 % at 125 °C against the single unit devices (94.7,
 154.9 and 306.1 nA at tt, 70.5 and 227.0 nA at ss −40 and 125 °C, 136.0 and 440.6 nA at ff −40 and
 125 °C, commit 5f44021). I_u still rises 2.9 times from −40 to 125 °C at tt, against 1.71 for a
 PTAT current (R28, doc/design-notes.md, notes 48 to 50). The larger gates on vbp and vbn slow the
