@@ -198,8 +198,8 @@ The following table gives the model bench at ss (`signoff sim signoff/namib.toml
 --at temp=30,125 --samples 40`, 40 samples of the full front-end mismatch, model fed by the extracted
 core): the spread of vbe0_mean_v, its scaling from 30 to 125 °C against the PTAT ratio 1.313, and
 the trimmed error at 125 °C. Before is the run of 2026-12-21 23:36-23:40 UTC at commit 5f44021 with
-its own constants, after the run of 2026-12-22 00:21-00:23 UTC at commit 91181ec, whose constants
-were refitted on this bias (`make constants`).
+its own constants, after the run of 2026-12-22 00:21-00:23 UTC at commit 91181ec (also at −40 °C),
+whose constants were refitted on this bias (`make constants`).
 
 | Run | VBE0 3σ at 30 °C mV | VBE0 3σ at 125 °C mV | ratio | trimmed error at 125 °C, mean °C | 3σ °C | mean ± 3σ °C |
 |---|---|---|---|---|---|---|
