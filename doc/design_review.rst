@@ -246,3 +246,31 @@ The first review of the plan found R1-R12, and the project's own second review o
      - one ruled banner a file, short labels, history in doc/; one folder doc/
      - read at the next review
      - done for the files listed in the README
+
+3. Review of the built macro
+----------------------------
+
+The review of the built macro (commit 9f3f667) found R28-R38. The rows below are the ones closed or
+started so far; the others stay open in the review itself until their work is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 4 26 25 25 15
+
+   * - Case
+     - Sev.
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - R37
+     - B
+     - on a fresh clone ``make tb`` stopped at once (no extracted core) and ``make test`` at its first
+       step (no pytest): only ``.ci/run`` made the venv and the core's extraction
+     - the Makefile makes ``build/venv`` from ``requirements.txt`` and puts it first on every recipe's
+       PATH, and the core's GDS and extraction are prerequisites of every target that simulates the
+       core; ``.ci/run`` keeps only the installs that need root
+     - ``make tb`` and ``make pytest`` on a fresh clone with the venv off the PATH; ``.ci/run`` on a
+       clean clone
+     - closed: ``make tb`` built the venv and the core and converted at tt 27 °C (X 0.536015, as
+       before), and ``make pytest`` passed 65 tests (fresh clone, 2026-12-21)
