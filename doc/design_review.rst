@@ -274,3 +274,16 @@ started so far; the others stay open in the review itself until their work is bu
        clean clone
      - closed: ``make tb`` built the venv and the core and converted at tt 27 °C (X 0.536015, as
        before), and ``make pytest`` passed 65 tests (fresh clone, 2026-12-21)
+   * - R38
+     - B
+     - after the α-trim the 3σ error grew with temperature, because the VBE0 spread over the samples
+       scaled 1.088× from 30 to 125 °C where a PTAT spread, which the trim cancels, scales 1.313×; the
+       threshold mismatch in weak inversion of the devices that set the emitter current shifts VBE0
+       by a temperature-independent ΔVT/n
+     - M1, M2, the vbp diode and the mirror into M1 as series-parallel arrays of sixteen unit devices
+       (M2 of 128), which cut their VT mismatch to a quarter and keep the unit's threshold
+     - 40-sample ``model`` runs at ss, 30 and 125 °C, before and after; a bias and core deck with the
+       mismatch switched on one device group at a time (doc/notes/biascore.md, section 5)
+     - closed: the VBE0 spread scales 1.282× in place of 1.055×, and the trimmed error at 125 °C is
+       +0.353 ± 0.412 °C (3σ) in place of +0.265 ± 0.669 °C (model at ss, 2026-12-22 00:21 UTC, commit
+       91181ec, against 2026-12-21 23:36 UTC, commit 5f44021)
