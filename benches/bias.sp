@@ -47,7 +47,7 @@ cvcms vcms 0    2p
 
 .options klu method=gear reltol=1e-4
 .control
-save v(vdd) v(vbp) v(vbn) v(vbpc) v(vbnc) v(vcm) v(xb.z) v(xb.n1c) v(xb.nr) v(xb.n2s) v(xb.vcmr) i(vdd) i(elp) i(eln)
+save v(vdd) v(vbp) v(vbn) v(vbpc) v(vbnc) v(vcm) v(xb.z) v(xb.ne2) v(xb.vq) v(xb.n2s) v(xb.vcmr) i(vdd) i(elp) i(eln)
 + v(vbpi) v(vbni) v(vbpci) v(vbnci) v(vbps) v(vcms) v(dqu) v(xs.z) i(elps)
 tran 0.05u 400u 0 0.1u uic
 
@@ -77,9 +77,12 @@ meas tran vbpc_abs find v(vbpc) at=140u
 meas tran vbnc_v find v(vbnc) at=140u
 meas tran vcm_v find v(vcm) at=140u
 meas tran z_v find v(xb.z) at=140u
-let vdsm2 = v(xb.n1c) - v(xb.nr)
+let vceq2 = v(vbp) - v(xb.ne2)
+let vsdmp6 = v(vdd) - v(xb.vq)
 let vsdmp2 = v(vdd) - v(xb.n2s)
-meas tran vds_m2 find vdsm2 at=140u
+meas tran vce_q2 find vceq2 at=140u
+meas tran vsd_mp6 find vsdmp6 at=140u
+meas tran vr1 find v(xb.ne2) at=140u
 meas tran vsd_mp2 find vsdmp2 at=140u
 meas tran vcmr_v find v(xb.vcmr) at=140u
 meas tran vbpi_abs find v(vbpi) at=140u
@@ -137,7 +140,9 @@ let vbnc = vbnc_v
 let vbnc_ideal = vbnci_v
 let vcm = vcm_v
 let z_mv = z_v*1000
-let vds_m2_mv = vds_m2*1000
+let vce_q2_mv = vce_q2*1000
+let vsd_mp6_mv = vsd_mp6*1000
+let v_r1_mv = vr1*1000
 let vsd_mp2_mv = vsd_mp2*1000
 let vcm_follower_mv = (vcm_v - vcmr_v)*1000
 let dvbp_mv = (vbpi_abs - vbp_abs)*1000
@@ -158,7 +163,7 @@ let vbe_supply_mv = (vbe_hi - vbe_lo)*1000
 let vcm_supply_mv = (vcm_hi - vcm_lo)*1000
 let z_132_mv = zs_hi*1000
 print i_u_na i_un_na vbp vsg_bp vsg_bp_ideal vbn vbn_ideal vbpc vsg_bpc vsg_bpc_ideal vbnc vbnc_ideal vcm z_mv
-print dvbp_mv dvbn_mv dvbpc_mv dvbnc_mv vds_m2_mv vsd_mp2_mv vcm_follower_mv
+print dvbp_mv dvbn_mv dvbpc_mv dvbnc_mv vce_q2_mv vsd_mp6_mv v_r1_mv vsd_mp2_mv vcm_follower_mv
 print i_bias_ua t_start_us i_pd_na t_restart_us vbp_pd_v vbn_pd_v vcm_pd_v
 print iu_108_na iu_132_na iu_supply_pct vbe_supply_mv vcm_supply_mv z_132_mv
 .endc

@@ -3,18 +3,33 @@
 *=====================================================================
 .subckt bias vdd vss pd pdb vbp vbn vbpc vbnc vcm
 
-*--- loop: vbp diode over M2 and R1 -----------------------------------
-xmp1  vbp  vbp  vdd  vdd  sg13_lv_pmos w=1u    l=4u          ; unit PMOS diode
-xsw1  vbp  pd   n1   vdd  sg13_lv_pmos w=1u    l=0.13u       ; pd switch
-xm2c  n1   vbnc n1c  vss  sg13_lv_nmos w=16u   l=0.5u ng=4   ; cascode: M2's VDS off vdd
-xm2   n1c  vbn  nr   vss  sg13_lv_nmos w=8u    l=4u   ng=8   ; 8 x unit
-xr1   nr   vss  vss  rhigh w=0.5u l=138u b=0                  ; sets I_u
+*--- loop: vbp diode over Q2 and R1 -----------------------------------
+* I_u = UT ln 8 / R1 from the npn pair: its area mismatch moves VBE0 by a PTAT amount, which
+* the alpha-trim removes, and R1 in rppd keeps I_u close to PTAT.
+xmp1  n1   vbp  vdd  vdd  sg13_lv_pmos w=4u    l=16u         ; unit W/L, 16 x area: VT spread
+xmp1c n1c  vbpc n1   vdd  sg13_lv_pmos w=4u    l=0.5u        ; cascode: same VSD as xmp6
+xsw1  n1c  pd   vbp  vdd  sg13_lv_pmos w=1u    l=0.13u       ; pd switch
+xq20  vbp  vq   ne2  vss  npn13G2      Nx=1    selft=0       ; Q2, 8 separate emitters
+xq21  vbp  vq   ne2  vss  npn13G2      Nx=1    selft=0
+xq22  vbp  vq   ne2  vss  npn13G2      Nx=1    selft=0
+xq23  vbp  vq   ne2  vss  npn13G2      Nx=1    selft=0
+xq24  vbp  vq   ne2  vss  npn13G2      Nx=1    selft=0
+xq25  vbp  vq   ne2  vss  npn13G2      Nx=1    selft=0
+xq26  vbp  vq   ne2  vss  npn13G2      Nx=1    selft=0
+xq27  vbp  vq   ne2  vss  npn13G2      Nx=1    selft=0
+xr1   ne2  vss  vss  rppd  w=0.5u l=1175u b=0                 ; sets I_u, +170 ppm/K
 
-*--- loop: mirror into the vbn diode ----------------------------------
+*--- loop: mirror into the Q1 diode -----------------------------------
+xmp6  n6   vbp  vdd  vdd  sg13_lv_pmos w=4u    l=16u         ; as xmp1
+xmp6c n6c  vbpc n6   vdd  sg13_lv_pmos w=4u    l=0.5u        ; cascode
+xsw6  n6c  pd   vq   vdd  sg13_lv_pmos w=1u    l=0.13u       ; pd switch
+xq1   vq   vq   vss  vss  npn13G2      Nx=1    selft=0       ; Q1
+
+*--- vbn diode --------------------------------------------------------
 xmp2  n2   vbp  vdd  vdd  sg13_lv_pmos w=1u    l=4u          ; unit mirror
 xsw2  n2   pd   n2s  vdd  sg13_lv_pmos w=1u    l=0.13u       ; pd switch
 xmp2c n2s  vbpc vbn  vdd  sg13_lv_pmos w=4u    l=0.5u        ; cascode: xmp2's VSD off vdd
-xm1   vbn  vbn  vss  vss  sg13_lv_nmos w=1u    l=4u          ; unit NMOS diode
+xmn1  vbn  vbn  vss  vss  sg13_lv_nmos w=1u    l=4u          ; unit NMOS diode
 
 *--- vbnc -------------------------------------------------------------
 xmp3  n3   vbp  vdd  vdd  sg13_lv_pmos w=1u    l=4u          ; unit mirror
@@ -27,14 +42,15 @@ xsw4  vbpc pd   n4   vdd  sg13_lv_pmos w=1u    l=0.13u       ; pd switch
 xm4c  n4   vbnc n4c  vss  sg13_lv_nmos w=4u    l=0.5u        ; cascode
 xm4   n4c  vbn  vss  vss  sg13_lv_nmos w=1u    l=4u          ; unit mirror
 
-*--- vcm replica: VGS(xmf1) + I_u/2 Rcm + VGS(xm5) --------------------
+*--- vcm replica: VGS(xmf1) + VGS(xm5) -------------------------------
+* xm5 is long enough to sit above its zero-TC point, so vcm rises with temperature and keeps the
+* OTAs' cascoded sinks in saturation at 125 C.
 xmp5  n5   vbp  vdd  vdd  sg13_lv_pmos w=1u    l=8u          ; I_u/2
 xsw5  n5   pd   vg   vdd  sg13_lv_pmos w=1u    l=0.13u       ; pd switch
 xmf1  vg   vg   vcmr vss  sg13_lv_nmos w=2u    l=2u          ; follower replica
 xcvg  vg   vss  cap_cmim w=14u l=14u                           ; 0.3 pF: filters I_u's start-up overshoot
-xrcm  vcmr ncm  vss  rhigh w=0.5u l=760u b=0                  ; 5.5 R1: vcm 0.38-0.50 V
-xm5   ncm  ncm  vss  vss  sg13_lv_nmos w=1u    l=4u          ; weak inversion, CTAT
-xcn3  ncm  pd   vss  vss  sg13_lv_nmos w=0.15u l=0.5u        ; -> vss in pd
+xm5   vcmr vcmr vss  vss  sg13_lv_nmos w=0.5u  l=128u        ; strong inversion: vcm 0.41-0.52 V
+xcn3  vcmr pd   vss  vss  sg13_lv_nmos w=0.15u l=0.5u        ; -> vss in pd
 
 *--- vcm follower -----------------------------------------------------
 * The follower charges the 4 pF on vcm with microamperes at wake-up; I_u/2 alone would take
@@ -49,6 +65,7 @@ xcn4  vcm  pd   vss  vss  sg13_lv_nmos w=0.15u l=0.5u        ; -> vss in pd
 xcp1  vbp  pdb  vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u
 xcp2  vbpc pdb  vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u
 xcn1  vbn  pd   vss  vss  sg13_lv_nmos w=0.15u l=0.5u
+xcn5  vq   pd   vss  vss  sg13_lv_nmos w=0.15u l=0.5u
 xcn2  vbnc pd   vss  vss  sg13_lv_nmos w=0.15u l=0.5u
 
 *--- start-up ---------------------------------------------------------
