@@ -8,11 +8,12 @@
 xmt   ns   vbp  vdd  vdd  sg13_lv_pmos  w=2u   l=4u           ; 2 I_u, unit L
 
 *--- input pair ------------------------------------------------------
-* Wide and in weak inversion, for a low VSG that leaves the tail 0.15 V of VDS at ss -40 C 1.08 V.
-* L is 4u, because with cascoded sinks the pair's gds sets A0. The bulk is on the common source
-* (own n-well).
-xm1   outn inp  ns   ns   sg13_lv_pmos  w=16u  l=4u    ng=4   ; inp drives outn
-xm2   outp inn  ns   ns   sg13_lv_pmos  w=16u  l=4u    ng=4
+* W/L = 1: the pair's VSG must leave the high output 0.1 V of swing in saturation at ff 125 C,
+* where I_u is lowest against the leakage, and still give the tail 0.2 V of VDS at ss -40 C 1.08 V.
+* L is 8u, because with cascoded sinks the pair's gds sets A0, and 64 um^2 of gate a side keeps
+* the feedback factor. The bulk is on the common source (own n-well).
+xm1   outn inp  ns   ns   sg13_lv_pmos  w=8u   l=8u    ng=2   ; inp drives outn
+xm2   outp inn  ns   ns   sg13_lv_pmos  w=8u   l=8u    ng=2
 
 *--- cascode bias ----------------------------------------------------
 * vbnc is not a port, so the OTA makes its own copy (vnc) from one more unit current.
