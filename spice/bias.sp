@@ -1,13 +1,14 @@
 *=====================================================================
-* bias.sp  beta-multiplier current reference and common-mode reference
+* bias.sp  PTAT current reference and common-mode reference
 *=====================================================================
 .subckt bias vdd vss pd pdb vbp vbn vbpc vbnc vcm
 
 *--- loop: vbp diode over Q2 and R1 -----------------------------------
-* I_u = UT ln 8 / R1 from the npn pair: its area mismatch moves VBE0 by a PTAT amount, which
-* the alpha-trim removes, and R1 in rppd keeps I_u close to PTAT.
-xmp1  n1   vbp  vdd  vdd  sg13_lv_pmos w=4u    l=16u         ; unit W/L, 16 x area: VT spread
-xmp1c n1c  vbpc n1   vdd  sg13_lv_pmos w=4u    l=0.5u        ; cascode: same VSD as xmp6
+* I_u = UT ln 8 / R1 from the npn pair, so I_u is PTAT over the nearly flat rppd. The pair's
+* area mismatch then moves the core's VBE0 by a PTAT amount, which the alpha-trim removes. vbp is
+* taken at the cascode's drain, so xmp1 and xmp6 see the same VSD.
+xmp1  n1   vbp  vdd  vdd  sg13_lv_pmos w=4u    l=16u         ; unit W/L, 16 x area
+xmp1c n1c  vbpc n1   vdd  sg13_lv_pmos w=4u    l=0.5u        ; cascode
 xsw1  n1c  pd   vbp  vdd  sg13_lv_pmos w=1u    l=0.13u       ; pd switch
 xq20  vbp  vq   ne2  vss  npn13G2      Nx=1    selft=0       ; Q2, 8 separate emitters
 xq21  vbp  vq   ne2  vss  npn13G2      Nx=1    selft=0
@@ -43,13 +44,13 @@ xm4c  n4   vbnc n4c  vss  sg13_lv_nmos w=4u    l=0.5u        ; cascode
 xm4   n4c  vbn  vss  vss  sg13_lv_nmos w=1u    l=4u          ; unit mirror
 
 *--- vcm replica: VGS(xmf1) + VGS(xm5) -------------------------------
-* xm5 is long enough to sit above its zero-TC point, so vcm rises with temperature and keeps the
-* OTAs' cascoded sinks in saturation at 125 C.
+* xm5 is long enough to sit above its zero-TC point, so vcm rises about 0.1 V from -40 to 125 C
+* under a PTAT I_u, and stays low enough at ss -40 C for the NMOS switches on vcm.
 xmp5  n5   vbp  vdd  vdd  sg13_lv_pmos w=1u    l=8u          ; I_u/2
 xsw5  n5   pd   vg   vdd  sg13_lv_pmos w=1u    l=0.13u       ; pd switch
 xmf1  vg   vg   vcmr vss  sg13_lv_nmos w=2u    l=2u          ; follower replica
 xcvg  vg   vss  cap_cmim w=14u l=14u                           ; 0.3 pF: filters I_u's start-up overshoot
-xm5   vcmr vcmr vss  vss  sg13_lv_nmos w=0.5u  l=128u        ; strong inversion: vcm 0.41-0.52 V
+xm5   vcmr vcmr vss  vss  sg13_lv_nmos w=0.5u  l=128u        ; vcm 0.40-0.52 V
 xcn3  vcmr pd   vss  vss  sg13_lv_nmos w=0.15u l=0.5u        ; -> vss in pd
 
 *--- vcm follower -----------------------------------------------------
@@ -81,8 +82,8 @@ xmss  vbp  pd   ns   vdd  sg13_lv_pmos w=0.5u  l=0.13u       ; Mst's pd switch
 xmst1 ns   z    ns2  vss  sg13_lv_nmos w=0.15u l=4u          ; Mst
 xmst2 ns2  z    vss  vss  sg13_lv_nmos w=0.15u l=4u
 
-* vbpc is pulled down too: from power-down it sits at vdd, which holds xmp2c off, and the
-* loop would then grow only from leakage.
+* vbpc is pulled down too: from power-down it sits at vdd, which holds the loop's cascodes off,
+* and the loop would then grow only from leakage.
 xmsc  vbpc pd   nsc  vdd  sg13_lv_pmos w=0.5u  l=0.13u       ; pd switch
 xmsc1 nsc  z    nsc2 vss  sg13_lv_nmos w=0.15u l=4u
 xmsc2 nsc2 z    vss  vss  sg13_lv_nmos w=0.15u l=4u
