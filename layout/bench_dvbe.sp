@@ -10,7 +10,7 @@ vhi   hi    0  {vdd}
 
 *--- unit current from an ideal reference --------------------------------
 ibias vbp   0  150n
-xmb   vbp   vbp  vdd  vdd  sg13_lv_pmos w=1u l=4u            ; unit PMOS, diode
+xmb   vbp   vbp  vdd  vdd  sg13_lv_pmos w=3u l=4u            ; unit PMOS, diode
 
 *--- pointer 0: swp = 0 sends unit 0 to QA, swp = 1 to QB ----------------
 xs0   vdd 0 vbp hi 0  0  0  0  0  0  0  0  0  hi hi hi hi hi hi hi hi 0  hi a0 a1 core

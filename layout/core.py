@@ -37,7 +37,7 @@ TRACK = 0.2
 
 # collectors beside the array (Metal3, vertical)
 FORCE_X = {"A": -2.50, "B": -1.50}
-SENSE_X = {"A": 36.80, "B": 37.80}
+SENSE_X = {"A": 37.40, "B": 38.40}    # clear of unit 8's qb via
 
 #--- rows above the array ---------------------------------------------
 CHANNEL_Y = {"A": 40.60, "B": 39.60}  # qa above qb, Metal3
@@ -49,7 +49,7 @@ PMOS_Y = 48.50                        # bottom of the PMOS gates
 UNIT_Y = 50.10                        # bottom of the unit sources
 TOP = 56.90
 
-COLUMN_PITCH = 4.00
+COLUMN_PITCH = 4.50                   # a 3 um unit and its neighbour's gate contact
 COLUMN_X0 = 17.65 - 5 * COLUMN_PITCH  # units 0..8 centred over the array
 GATE_LINE = 1.60                      # dem lines at +-1.6 um from a column's centre
 
@@ -202,13 +202,13 @@ for role in "AB":
 # 11 and 12 the sense gates onto vbe0 and vbe1. Each gate column holds a
 # left PMOS and NMOS to qa and a right pair to qb around a shared centre
 # node; the gate lines sit at -1.6 um (left) and +1.6 um (right).
-unit = mos("pmos", 1.0, 4.0)
+unit = mos("pmos", 3.0, 4.0)                 # 3 I_u, as spice/core.sp
 dem_p, dem_n = mos("pmos", 0.5, 0.13), mos("nmos", 0.5, 0.13)
 sense_p, sense_n = mos("pmos", 2.0, 0.13), mos("nmos", 1.0, 0.13)
 
 columns = [("dummy", None)] + [("unit", i) for i in range(9)] + [("dummy", None), ("sense", 0), ("sense", 1)]
 column_x = [COLUMN_X0 + j * COLUMN_PITCH for j in range(len(columns))]
-west, east = column_x[0] - 2.0, column_x[-1] + 2.8
+west, east = column_x[0] - 4.0, column_x[-1] + 2.8
 
 #--- guard rings ----------------------------------------------------------
 # Tie rings around the NMOS (substrate, vss) and in the n-well around the

@@ -6,20 +6,23 @@
 
 *--- unit sources ----------------------------------------------------
 * Separate instances, so that each unit has its own mismatch draw for DEM to average.
-xmu0  u0   vbp   vdd  vdd  sg13_lv_pmos  w=1u   l=4u      ; unit PMOS, I_u
-xmu1  u1   vbp   vdd  vdd  sg13_lv_pmos  w=1u   l=4u
-xmu2  u2   vbp   vdd  vdd  sg13_lv_pmos  w=1u   l=4u
-xmu3  u3   vbp   vdd  vdd  sg13_lv_pmos  w=1u   l=4u
-xmu4  u4   vbp   vdd  vdd  sg13_lv_pmos  w=1u   l=4u
-xmu5  u5   vbp   vdd  vdd  sg13_lv_pmos  w=1u   l=4u
-xmu6  u6   vbp   vdd  vdd  sg13_lv_pmos  w=1u   l=4u
-xmu7  u7   vbp   vdd  vdd  sg13_lv_pmos  w=1u   l=4u
-xmu8  u8   vbp   vdd  vdd  sg13_lv_pmos  w=1u   l=4u
+* Each unit is three times the bias's unit (3 I_u), because the 1-unit side turns the sampling
+* gates' leakage at 125 C into VBE through UT over its current, and at I_u alone that residue
+* missed the wake settling row at ff 125 C.
+xmu0  u0   vbp   vdd  vdd  sg13_lv_pmos  w=3u   l=4u      ; unit PMOS, 3 I_u
+xmu1  u1   vbp   vdd  vdd  sg13_lv_pmos  w=3u   l=4u
+xmu2  u2   vbp   vdd  vdd  sg13_lv_pmos  w=3u   l=4u
+xmu3  u3   vbp   vdd  vdd  sg13_lv_pmos  w=3u   l=4u
+xmu4  u4   vbp   vdd  vdd  sg13_lv_pmos  w=3u   l=4u
+xmu5  u5   vbp   vdd  vdd  sg13_lv_pmos  w=3u   l=4u
+xmu6  u6   vbp   vdd  vdd  sg13_lv_pmos  w=3u   l=4u
+xmu7  u7   vbp   vdd  vdd  sg13_lv_pmos  w=3u   l=4u
+xmu8  u8   vbp   vdd  vdd  sg13_lv_pmos  w=3u   l=4u
 
 *--- DEM steering ----------------------------------------------------
 * The controller drives dem = onehot(p) XOR swp, so the side on vbe0 always carries eight units.
 xna0  u0   dem0  qa   vss  sg13_lv_nmos  w=0.5u l=0.13u   ; unit 0 to QA, dem0 = 1
-xpa0  u0   dem0b qa   vdd  sg13_lv_pmos  w=0.5u l=0.13u   ; minimum L, at most I_u
+xpa0  u0   dem0b qa   vdd  sg13_lv_pmos  w=0.5u l=0.13u   ; minimum L, at most 3 I_u
 xnb0  u0   dem0b qb   vss  sg13_lv_nmos  w=0.5u l=0.13u   ; unit 0 to QB, dem0 = 0
 xpb0  u0   dem0  qb   vdd  sg13_lv_pmos  w=0.5u l=0.13u
 xna1  u1   dem1  qa   vss  sg13_lv_nmos  w=0.5u l=0.13u   ; unit 1 to QA, dem1 = 1
@@ -57,7 +60,7 @@ xpb8  u8   dem8  qb   vdd  sg13_lv_pmos  w=0.5u l=0.13u
 
 *--- QA and QB, common centroid --------------------------------------
 * Self-heating is off (selft = 0), because the kit's model stalls these diodes at zero current
-* and the heating itself is negligible at 150 nA a device.
+* and the heating itself is negligible at 0.5 uA a device.
 xqa0  qa   qa    vss  vss  npn13G2       Nx=1   selft=0   ; 8 separate emitters a side
 xqa1  qa   qa    vss  vss  npn13G2       Nx=1   selft=0
 xqa2  qa   qa    vss  vss  npn13G2       Nx=1   selft=0
