@@ -423,7 +423,7 @@ both ranges. The results are given below.
 
 ## 9. Layout
 
-The core is drawn and passes the kit's DRC and LVS. It is 52.80 × 57.10 µm, with the npn13G2 array
+The core is drawn and passes the kit's DRC and LVS. It is 60.80 × 57.10 µm, with the npn13G2 array
 at the bottom, the qa and qb channel above it, and the DEM and sense gates and the unit sources in
 columns at the top. The other analog blocks are not drawn yet. The controller is placed and routed
 by the kit's OpenROAD flow on its own (192 × 192 µm, 794 cells, no routing or DRC violation and

@@ -12,7 +12,7 @@ The plot is made by `klayout -zz -r layout/plot.py -rd gds=build/layout/core.gds
 
 ## 1. Floorplan
 
-The cell is 52.80 × 57.10 µm (3,015 µm²). Its regions, from the bottom up, are listed below.
+The cell is 60.80 × 57.10 µm (3,472 µm²). Its regions, from the bottom up, are listed below.
 
 | Region | Content | y (µm) |
 |---|---|---|
@@ -22,7 +22,7 @@ The cell is 52.80 × 57.10 µm (3,015 µm²). Its regions, from the bottom up, a
 | PMOS rows | 18 DEM and 4 sense PMOS, 9 units and 2 dummy units, in one n-well with a tie ring | 46.7–56.2 |
 | Port edge | dem, demb, swp, swpb (Metal3, swpb joined on Metal4), vbp, vbe0, vbe1 (Metal2) | 56.9 |
 
-The gates are drawn in 13 columns at a 4.0 µm pitch: a dummy unit, units 0 to 8 each with its four
+The gates are drawn in 13 columns at a 4.5 µm pitch: a dummy unit, units 0 to 8 each with its four
 DEM gates, a second dummy unit, and the two sense columns (vbe0, vbe1). Every gate column has the
 same shape. A left PMOS and NMOS go to qa and a right pair to qb, around a centre strap that carries
 the unit's drain (or vbe0, vbe1). The gate lines of a column are vertical Metal3 at ±1.6 µm from its
@@ -35,7 +35,7 @@ The drawn devices are those of the schematic, with the sizes given there.
 
 | Device | Schematic | Drawn as | Count |
 |---|---|---|---|
-| Unit source | sg13_lv_pmos w=1u l=4u | PCell turned by 90°, gate contact at mid-length | 9 |
+| Unit source | sg13_lv_pmos w=3u l=4u | PCell turned by 90°, gate contact at mid-length | 9 |
 | Dummy unit | none | the same PCell, all terminals at vdd | 2 |
 | DEM gate | sg13_lv_nmos and sg13_lv_pmos w=0.5u l=0.13u | PCell | 18 + 18 |
 | Sense gate | sg13_lv_nmos w=1u, sg13_lv_pmos w=2u, l=0.13u | PCell | 4 + 4 |
