@@ -392,3 +392,38 @@ the failures met at the level of the macro, the controller and the benches.
     edges of a cycle, at about 40 time points an edge. The same machine gave 329 s for a tb run that
     took 892-994 s in the CI run of 48f496e, so the benches' CPU total depends on the machine as much
     as on the decks: 108 CPU minutes in all for that `signoff run` (tb 45, model 25, iact 7).
+53. **The ΔVBE residue at 125 °C is the sampling network's leakage into the 1-unit side (2026-12-22).**
+    The memory is not in the core. In decks made from the core bench at ff 125 °C (extracted core
+    and PTAT bias of commit fe600bd), ΔVBE read 73.683 mV at the end of p2d and 73.899, 73.914 and
+    73.921 mV at 0.3, 0.7 and 1.5 µs into slot 0, where every sampling gate is off and the bottom
+    plates of Cs float. With the modulator's sampling network taken out, ΔVBE was 74.025 mV in
+    every slot, within 3.4 µV 0.3 µs after a pointer step or a swap. An ac deck gave the 1-unit
+    node 238 kΩ (UT/I_u at 144 nA) and 126 fF, so its own time constant is 30 ns. Cause: at 125 °C
+    the network's off 1/2 µm gates leak into vbe0 and vbe1, about 1.4 nA into the 1-unit side while
+    a bottom plate is connected (342 µV across 238 kΩ), and a smaller, drifting current from the
+    floating plates in slot 0, which depends on what the slot before left on them. The 1-unit side
+    turns this into VBE through UT/I_u, so the residue falls as 1/I and vanishes cold. With the
+    core's units at 1, 2, 2.5 and 3 times I_u the wake bench read 40.2, 22.9, 19.1 and 16.4 µV at
+    ff 125 °C (schematic core, copies of commit fe600bd, signoff sim wake --schematic). Fix: unit
+    sources of w = 3 µm, l = 4 µm (3 I_u), drawn, with the bias's loop unchanged. At commit d4cb86c the
+    wake bench reads 16.3 µV at ff 125 °C on the drawn core, and the core bench's sample error
+    6.4 µV in place of 16.5 µV. The vdda current at tt 125 °C and 1.32 V rises from 4.58 to 6.68 µA
+    (iact, run build/sim/iact125), above the 5 µA aimed at, because 2.5 I_u left
+    0.9 µV of margin on the schematic and 2 I_u missed the row.
+54. **The wider units first shorted qa to qb and then met the n-well tie ring (2026-12-22).** With
+    the gate columns at a 4.5 µm pitch for the 3 µm units, LVS merged qa and qb: the qb via of unit
+    8's column landed on the QA sense collector at x = 36.8 µm. Moving both sense collectors 0.6 µm
+    right (37.4 and 38.4 µm) cleared it. DRC then gave 22 contact and Metal1 markers where the west
+    dummy unit, now 3 µm wide, overlapped the tie ring. Fix: the ring's west edge 4.0 µm from the
+    first column in place of 2.0 µm. make layout then reported drc_errors = 0 and LVS matched.
+55. **With mismatch the trimmed error reached 2.61 °C at ff 125 °C, outside ±2 °C (2026-12-22).**
+    The model bench at ff 125 °C, 40 samples, on commit 7097a60 gave a mean of 0.96 °C and a 3σ of
+    1.64 °C, while ss held ±0.41 °C at −40 and 125 °C. The same bench on commit fe600bd, with
+    constants refitted on it in a copy, gave 2.81 °C, so the failure came with the PTAT bias. The
+    VBE0 spread over the samples grew 1.86 times from 30 to 125 °C at ff, against 1.33 times (PTAT)
+    at ss, so part of it escaped the alpha-trim. Cause: the bias's vq clamp (w = 0.15 µm, l = 0.5
+    µm, off in operation) leaks out of Q1's node at ff 125 °C, and in a low-threshold sample by tens
+    of nA. In sample 37 (2.43 °C) the voltage on R1 was 59.2 mV at 125 °C against 53.7 mV at 30 °C,
+    and VBE0 0.4733 V. With the same sample and the clamp's source tied to its drain, R1 held 72.5
+    mV and VBE0 0.4805 V, in line with PTAT. Fix: the clamp at l = 16 µm (l = 4 µm still left VBE0
+    1.4 mV low in that sample, l = 16 µm 0.4 mV).

@@ -185,23 +185,27 @@ there is not counted and t_wake_us reads one conversion more. The gap is 2 mV at
 
 ## 6. Core
 
-The core's figures were made with the earlier bias and the 0.3/0.3 µm sense gates (the gates are
-now 1/2 µm, doc/design-notes.md note 11) and were not re-run. The following table gives them
-(`benches/core.sp`, 18 DEM states, no mismatch sample).
+Each unit source of the core is three times the bias's unit (w = 3 µm, l = 4 µm), so the core's
+emitter current is 3 I_u a unit and stays PTAT. The following table gives the core bench
+(`benches/core.sp`, 18 DEM states, no mismatch sample) on the drawn core of commit d4cb86c with the
+PTAT bias (`signoff sim signoff/namib.toml core`, runs build/sim/core_tt_27, core_ss_-40 and
+core_ff_125, 2026-12-22). The sample error is the bench's ΔVBE error at the bottom-plate edges.
 
-| corner, temp | ΔVBE mV (all 18 states) | VBE0 V | i_core µA | unit VDS mV | margin over 0.15 V |
-|---|---|---|---|---|---|
-| tt 27 | 55.00 | 0.616 | 1.38 | 582 | 432 |
-| ss −40 (1.08 V) | 42.24 | 0.710 | 0.654 | 368 | 218 |
-| ff 125 (1.32 V) | 74.18 | 0.482 | 3.74 | 836 | 686 |
-| tt −40 | 42.24 | 0.710 | 0.890 | – | 339 |
-| tt 125 | 74.20 | 0.477 | 2.53 | – | 571 |
+| corner, temp | ΔVBE mV (all 18 states) | VBE0 V | i_core µA | unit VSD mV | margin over 0.15 V | sample error µV |
+|---|---|---|---|---|---|---|
+| tt 27 (1.2 V) | 55.00 | 0.632 | 2.52 | 564 | 414 | 0.0 |
+| ss −40 (1.08 V) | 42.23 | 0.730 | 1.76 | 346 | 196 | 0.0 |
+| ff 125 (1.32 V) | 73.99 | 0.480 | 3.54 | 838 | 688 | 6.4 |
+
+With units of I_u alone (commit fe600bd, run build/sim/core_ff0) the same bench gave at ff 125 °C
+a sample error of 16.5 µV, i_core 1.35 µA and VBE0 0.446 V. The cause, the leakage of the
+modulator's sampling network into the 1-unit side at 125 °C, is in doc/design-notes.md note 53.
 
 ΔVBE > 0 in every state at every corner run (R1); spread 0 because no mismatch was sampled.
 ΔVBE is 1.2 mV above (kT/q)·ln 8 at 27 °C (53.8 mV): the card's non-ideality, carried by the model.
 The core's npn13G2 run with self-heating off (selft = 0). By hand estimate the eight-unit side
-dissipates at most 8 × 150 nA × 0.7 V = 0.85 µW, about 0.1 µW a device, which at a few 10⁴ K/W is
-about 1 mK, the same on both sides within a swap.
+dissipates at most 8 × 0.45 µA × 0.5 V = 1.8 µW at ff 125 °C, about 0.2 µW a device, which at a few 10⁴ K/W is
+a few mK, the same on both sides within a swap.
 
 ## 7. Open points
 
