@@ -68,7 +68,7 @@ xcp2  vbpc pdb  vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u
 xcn1  vbn  pd   vss  vss  sg13_lv_nmos w=0.15u l=0.5u
 * The vq clamp is long: at 0.5 um a low-threshold sample leaked tens of nA out of Q1 at ff 125 C,
 * which took I_u off PTAT there and left VBE0 outside the alpha-trim.
-xcn5  vq   pd   vss  vss  sg13_lv_nmos w=0.15u l=16u         ; long: leakage out of Q1
+xcn5  vq   pd   vss  vss  sg13_lv_nmos w=0.15u l=8u          ; long: leakage out of Q1
 xcn2  vbnc pd   vss  vss  sg13_lv_nmos w=0.15u l=0.5u
 
 *--- start-up ---------------------------------------------------------
