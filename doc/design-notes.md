@@ -425,5 +425,13 @@ the failures met at the level of the macro, the controller and the benches.
     µm, off in operation) leaks out of Q1's node at ff 125 °C, and in a low-threshold sample by tens
     of nA. In sample 37 (2.43 °C) the voltage on R1 was 59.2 mV at 125 °C against 53.7 mV at 30 °C,
     and VBE0 0.4733 V. With the same sample and the clamp's source tied to its drain, R1 held 72.5
-    mV and VBE0 0.4805 V, in line with PTAT. Fix: the clamp at l = 16 µm (l = 4 µm still left VBE0
-    1.4 mV low in that sample, l = 16 µm 0.4 mV).
+    mV and VBE0 0.4805 V, in line with PTAT. Fix: the clamp at l = 8 µm, which left VBE0 0.77 mV low
+    in that sample (l = 4 µm 1.4 mV, l = 16 µm 0.4 mV). The model bench at ff 125 °C, 40 samples,
+    then gave −0.15 to 0.75 °C (mean ± 3σ, commit a003c03 with constants refitted on it, run
+    build/sim/model3_ff).
+56. **With the vq clamp at l = 16 µm the tb run at ss −40 °C stopped (2026-12-22).** ngspice ended
+    it at 1.368 ms in a timestep too small on Q2 (xq20 of the bias), so no word came out (tb at
+    commit e6dfbe7). The same bench had converted at l = 0.5 µm (commit 7097a60, −0.714 °C). The
+    cause was not found. Fix: l = 8 µm (note 55), with which tb converted at ss −40 °C (−0.713 °C,
+    model agreement 0.000243) and ff 125 °C (+1.606 °C, 0.000201) on commit 4415d7b (runs
+    build/sim/tb3_ss-40 and tb3_ff125).

@@ -187,15 +187,17 @@ there is not counted and t_wake_us reads one conversion more. The gap is 2 mV at
 
 Each unit source of the core is three times the bias's unit (w = 3 µm, l = 4 µm), so the core's
 emitter current is 3 I_u a unit and stays PTAT. The following table gives the core bench
-(`benches/core.sp`, 18 DEM states, no mismatch sample) on the drawn core of commit d4cb86c with the
-PTAT bias (`signoff sim signoff/namib.toml core`, runs build/sim/core_tt_27, core_ss_-40 and
-core_ff_125, 2026-12-22). The sample error is the bench's ΔVBE error at the bottom-plate edges.
+(`benches/core.sp`, 18 DEM states, no mismatch sample) on the drawn core with the PTAT bias
+(`signoff sim signoff/namib.toml core`, 2026-12-22): tt and ss at commit d4cb86c (runs
+build/sim/core_tt_27 and core_ss_-40), ff at commit a003c03 with the longer vq clamp of
+doc/design-notes.md note 55 (run build/sim/core3_ff_125). The sample error is the bench's ΔVBE
+error at the bottom-plate edges.
 
 | corner, temp | ΔVBE mV (all 18 states) | VBE0 V | i_core µA | unit VSD mV | margin over 0.15 V | sample error µV |
 |---|---|---|---|---|---|---|
 | tt 27 (1.2 V) | 55.00 | 0.632 | 2.52 | 564 | 414 | 0.0 |
 | ss −40 (1.08 V) | 42.23 | 0.730 | 1.76 | 346 | 196 | 0.0 |
-| ff 125 (1.32 V) | 73.99 | 0.480 | 3.54 | 838 | 688 | 6.4 |
+| ff 125 (1.32 V) | 73.99 | 0.482 | 3.69 | 837 | 687 | 6.1 |
 
 With units of I_u alone (commit fe600bd, run build/sim/core_ff0) the same bench gave at ff 125 °C
 a sample error of 16.5 µV, i_core 1.35 µA and VBE0 0.446 V. The cause, the leakage of the
