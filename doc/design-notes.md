@@ -407,8 +407,8 @@ the failures met at the level of the macro, the controller and the benches.
     ff 125 °C (schematic core, copies of commit fe600bd, signoff sim wake --schematic). Fix: unit
     sources of w = 3 µm, l = 4 µm (3 I_u), drawn, with the bias's loop unchanged. At commit d4cb86c the
     wake bench reads 16.3 µV at ff 125 °C on the drawn core, and the core bench's sample error
-    6.4 µV in place of 16.5 µV. The vdda current at tt 125 °C and 1.32 V rises from 4.58 to 6.68 µA
-    (iact, run build/sim/iact125), above the 5 µA aimed at, because 2.5 I_u left
+    6.4 µV in place of 16.5 µV. The vdda current at tt 125 °C and 1.32 V rises from 4.58 to 6.71 µA
+    (iact at commit 4415d7b, run build/sim/iact3_125), above the 5 µA aimed at, because 2.5 I_u left
     0.9 µV of margin on the schematic and 2 I_u missed the row.
 54. **The wider units first shorted qa to qb and then met the n-well tie ring (2026-12-22).** With
     the gate columns at a 4.5 µm pitch for the 3 µm units, LVS merged qa and qb: the qb via of unit

@@ -203,6 +203,11 @@ With units of I_u alone (commit fe600bd, run build/sim/core_ff0) the same bench 
 a sample error of 16.5 µV, i_core 1.35 µA and VBE0 0.446 V. The cause, the leakage of the
 modulator's sampling network into the 1-unit side at 125 °C, is in doc/design-notes.md note 53.
 
+The three-fold unit current draws 18 I_u more in the core. At commit 4415d7b the
+vdda current at tt 125 °C and 1.32 V is 6.71 µA (iact, run build/sim/iact3_125), against 4.58 µA
+with units of I_u. The wake bench's ΔVBE error at busy is at most 15.6 µV (ff 125 °C, every corner
+at −40 and 125 °C, run build/sim/wake3 on the same circuit), within the 20 µV of wake_dvbe_settled.
+
 ΔVBE > 0 in every state at every corner run (R1); spread 0 because no mismatch was sampled.
 ΔVBE is 1.2 mV above (kT/q)·ln 8 at 27 °C (53.8 mV): the card's non-ideality, carried by the model.
 The core's npn13G2 run with self-heating off (selft = 0). By hand estimate the eight-unit side
