@@ -1,36 +1,36 @@
 *=====================================================================
-* bias.sp  beta-multiplier current reference and common-mode reference
+* bias.sp  PTAT current reference and common-mode reference
 *=====================================================================
 .subckt bias vdd vss pd pdb vbp vbn vbpc vbnc vcm
 
-*--- loop: vbp diode over M2 and R1 -----------------------------------
-* M1, M2 and the PMOS pair are series-parallel arrays of unit devices. Their VT mismatch in weak
-* inversion moves VBE0 by an amount that does not scale with temperature, so the alpha-trim cannot
-* remove it. Sixteen units cut it to a quarter and keep the unit's own threshold, which a single
-* w=4u l=16u device does not. Each m group is one mismatch draw with the spread of its mean.
-xmp1a p1a  vbp  vdd  vdd  sg13_lv_pmos w=1u    l=4u   m=4    ; 4 x 4 units, unit W/L
-xmp1b p1b  vbp  p1a  vdd  sg13_lv_pmos w=1u    l=4u   m=4
-xmp1c p1c  vbp  p1b  vdd  sg13_lv_pmos w=1u    l=4u   m=4
-xmp1d vbp  vbp  p1c  vdd  sg13_lv_pmos w=1u    l=4u   m=4
-xsw1  vbp  pd   n1   vdd  sg13_lv_pmos w=1u    l=0.13u       ; pd switch
-xm2c  n1   vbnc n1c  vss  sg13_lv_nmos w=16u   l=0.5u ng=4   ; cascode: M2's VDS off vdd
-xm2a  n1c  vbn  m2a  vss  sg13_lv_nmos w=1u    l=4u   m=32   ; 4 x 32 units, 8 x M1's W/L
-xm2b  m2a  vbn  m2b  vss  sg13_lv_nmos w=1u    l=4u   m=32
-xm2c2 m2b  vbn  m2c  vss  sg13_lv_nmos w=1u    l=4u   m=32
-xm2d  m2c  vbn  nr   vss  sg13_lv_nmos w=1u    l=4u   m=32
-xr1   nr   vss  vss  rhigh w=0.5u l=138u b=0                  ; sets I_u
+*--- loop: vbp diode over Q2 and R1 -----------------------------------
+* I_u = UT ln 8 / R1 from the npn pair, so I_u is PTAT over the nearly flat rppd. The pair's
+* area mismatch then moves the core's VBE0 by a PTAT amount, which the alpha-trim removes. vbp is
+* taken at the cascode's drain, so xmp1 and xmp6 see the same VSD.
+xmp1  n1   vbp  vdd  vdd  sg13_lv_pmos w=4u    l=16u         ; unit W/L, 16 x area
+xmp1c n1c  vbpc n1   vdd  sg13_lv_pmos w=4u    l=0.5u        ; cascode
+xsw1  n1c  pd   vbp  vdd  sg13_lv_pmos w=1u    l=0.13u       ; pd switch
+xq20  vbp  vq   ne2  vss  npn13G2      Nx=1    selft=0       ; Q2, 8 separate emitters
+xq21  vbp  vq   ne2  vss  npn13G2      Nx=1    selft=0
+xq22  vbp  vq   ne2  vss  npn13G2      Nx=1    selft=0
+xq23  vbp  vq   ne2  vss  npn13G2      Nx=1    selft=0
+xq24  vbp  vq   ne2  vss  npn13G2      Nx=1    selft=0
+xq25  vbp  vq   ne2  vss  npn13G2      Nx=1    selft=0
+xq26  vbp  vq   ne2  vss  npn13G2      Nx=1    selft=0
+xq27  vbp  vq   ne2  vss  npn13G2      Nx=1    selft=0
+xr1   ne2  vss  vss  rppd  w=0.5u l=1175u b=0                 ; sets I_u, +170 ppm/K
 
-*--- loop: mirror into the vbn diode ----------------------------------
-xmp2a p2a  vbp  vdd  vdd  sg13_lv_pmos w=1u    l=4u   m=4    ; as xmp1
-xmp2b p2b  vbp  p2a  vdd  sg13_lv_pmos w=1u    l=4u   m=4
-xmp2c2 p2c vbp  p2b  vdd  sg13_lv_pmos w=1u    l=4u   m=4
-xmp2d n2   vbp  p2c  vdd  sg13_lv_pmos w=1u    l=4u   m=4
+*--- loop: mirror into the Q1 diode -----------------------------------
+xmp6  n6   vbp  vdd  vdd  sg13_lv_pmos w=4u    l=16u         ; as xmp1
+xmp6c n6c  vbpc n6   vdd  sg13_lv_pmos w=4u    l=0.5u        ; cascode
+xsw6  n6c  pd   vq   vdd  sg13_lv_pmos w=1u    l=0.13u       ; pd switch
+xq1   vq   vq   vss  vss  npn13G2      Nx=1    selft=0       ; Q1
+
+*--- vbn diode --------------------------------------------------------
+xmp2  n2   vbp  vdd  vdd  sg13_lv_pmos w=1u    l=4u          ; unit mirror
 xsw2  n2   pd   n2s  vdd  sg13_lv_pmos w=1u    l=0.13u       ; pd switch
 xmp2c n2s  vbpc vbn  vdd  sg13_lv_pmos w=4u    l=0.5u        ; cascode: xmp2's VSD off vdd
-xm1a  vbn  vbn  m1a  vss  sg13_lv_nmos w=1u    l=4u   m=4    ; 4 x 4 units, unit W/L
-xm1b  m1a  vbn  m1b  vss  sg13_lv_nmos w=1u    l=4u   m=4
-xm1c  m1b  vbn  m1c  vss  sg13_lv_nmos w=1u    l=4u   m=4
-xm1d  m1c  vbn  vss  vss  sg13_lv_nmos w=1u    l=4u   m=4
+xmn1  vbn  vbn  vss  vss  sg13_lv_nmos w=1u    l=4u          ; unit NMOS diode
 
 *--- vbnc -------------------------------------------------------------
 xmp3  n3   vbp  vdd  vdd  sg13_lv_pmos w=1u    l=4u          ; unit mirror
@@ -43,14 +43,15 @@ xsw4  vbpc pd   n4   vdd  sg13_lv_pmos w=1u    l=0.13u       ; pd switch
 xm4c  n4   vbnc n4c  vss  sg13_lv_nmos w=4u    l=0.5u        ; cascode
 xm4   n4c  vbn  vss  vss  sg13_lv_nmos w=1u    l=4u          ; unit mirror
 
-*--- vcm replica: VGS(xmf1) + I_u/2 Rcm + VGS(xm5) --------------------
+*--- vcm replica: VGS(xmf1) + VGS(xm5) -------------------------------
+* xm5 is long enough to sit above its zero-TC point, so vcm rises about 0.1 V from -40 to 125 C
+* under a PTAT I_u, and stays low enough at ss -40 C for the NMOS switches on vcm.
 xmp5  n5   vbp  vdd  vdd  sg13_lv_pmos w=1u    l=8u          ; I_u/2
 xsw5  n5   pd   vg   vdd  sg13_lv_pmos w=1u    l=0.13u       ; pd switch
 xmf1  vg   vg   vcmr vss  sg13_lv_nmos w=2u    l=2u          ; follower replica
 xcvg  vg   vss  cap_cmim w=14u l=14u                           ; 0.3 pF: filters I_u's start-up overshoot
-xrcm  vcmr ncm  vss  rhigh w=0.5u l=760u b=0                  ; 5.5 R1: vcm 0.38-0.50 V
-xm5   ncm  ncm  vss  vss  sg13_lv_nmos w=1u    l=4u          ; weak inversion, CTAT
-xcn3  ncm  pd   vss  vss  sg13_lv_nmos w=0.15u l=0.5u        ; -> vss in pd
+xm5   vcmr vcmr vss  vss  sg13_lv_nmos w=0.5u  l=128u        ; vcm 0.40-0.52 V
+xcn3  vcmr pd   vss  vss  sg13_lv_nmos w=0.15u l=0.5u        ; -> vss in pd
 
 *--- vcm follower -----------------------------------------------------
 * The follower charges the 4 pF on vcm with microamperes at wake-up; I_u/2 alone would take
@@ -65,6 +66,9 @@ xcn4  vcm  pd   vss  vss  sg13_lv_nmos w=0.15u l=0.5u        ; -> vss in pd
 xcp1  vbp  pdb  vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u
 xcp2  vbpc pdb  vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u
 xcn1  vbn  pd   vss  vss  sg13_lv_nmos w=0.15u l=0.5u
+* The vq clamp is long: at 0.5 um a low-threshold sample leaked tens of nA out of Q1 at ff 125 C,
+* which took I_u off PTAT there and left VBE0 outside the alpha-trim.
+xcn5  vq   pd   vss  vss  sg13_lv_nmos w=0.15u l=8u          ; long: leakage out of Q1
 xcn2  vbnc pd   vss  vss  sg13_lv_nmos w=0.15u l=0.5u
 
 *--- start-up ---------------------------------------------------------
@@ -80,8 +84,8 @@ xmss  vbp  pd   ns   vdd  sg13_lv_pmos w=0.5u  l=0.13u       ; Mst's pd switch
 xmst1 ns   z    ns2  vss  sg13_lv_nmos w=0.15u l=4u          ; Mst
 xmst2 ns2  z    vss  vss  sg13_lv_nmos w=0.15u l=4u
 
-* vbpc is pulled down too: from power-down it sits at vdd, which holds xmp2c off, and the
-* loop would then grow only from leakage.
+* vbpc is pulled down too: from power-down it sits at vdd, which holds the loop's cascodes off,
+* and the loop would then grow only from leakage.
 xmsc  vbpc pd   nsc  vdd  sg13_lv_pmos w=0.5u  l=0.13u       ; pd switch
 xmsc1 nsc  z    nsc2 vss  sg13_lv_nmos w=0.15u l=4u
 xmsc2 nsc2 z    vss  vss  sg13_lv_nmos w=0.15u l=4u
