@@ -274,16 +274,32 @@ started so far; the others stay open in the review itself until their work is bu
        clean clone
      - closed: ``make tb`` built the venv and the core and converted at tt 27 °C (X 0.536015, as
        before), and ``make pytest`` passed 65 tests (fresh clone, 2026-12-21)
+   * - R28
+     - A
+     - the specification's 10 µA from 1.08 to 1.32 V is missed hot: I_u of the MOS beta multiplier on
+       rhigh rose 3.2× from −40 to 125 °C, so the vdda current at tt 125 °C, 1.32 V was 10.09 µA, and
+       the logic's leakage added 5.39 µA; only tt 27 °C was judged
+     - analog part: I_u from an npn pair (Q1, eight Q2) on an rppd R1, PTAT within a few per cent,
+       for every block; the core's units at 3 I_u, because at I_u the sampling network's leakage
+       into the 1-unit side at 125 °C missed wake_dvbe_settled (doc/design-notes.md, notes 48-50 and
+       53); logic part: the controller's rework (not built yet)
+     - project row ``active_current_hot`` (iact at tt 125 °C with both supplies at 1.32 V), the
+       current table of the datasheet, I_u at −40, 27 and 125 °C in doc/notes/biascore.md
+     - open, analog part built: I_u rises 1.59-1.68× in place of 3.2×, and the vdda current at tt
+       125 °C, 1.32 V is 6.71 µA (iact, 2026-12-22 01:26 UTC, the circuit of commit a003c03), above
+       the about 5 µA aimed at; ``active_current_hot`` stays pending with its figure until the logic
+       is cut
    * - R38
      - B
      - after the α-trim the 3σ error grew with temperature, because the VBE0 spread over the samples
        scaled 1.088× from 30 to 125 °C where a PTAT spread, which the trim cancels, scales 1.313×; the
        threshold mismatch in weak inversion of the devices that set the emitter current shifts VBE0
        by a temperature-independent ΔVT/n
-     - M1, M2, the vbp diode and the mirror into M1 as series-parallel arrays of sixteen unit devices
-       (M2 of 128), which cut their VT mismatch to a quarter and keep the unit's threshold
+     - the emitter current set by an npn pair's area ratio, whose mismatch scales as PTAT, in place of
+       the MOS pair's threshold (an arrayed MOS loop, sixteen units a device, was tried first)
      - 40-sample ``model`` runs at ss, 30 and 125 °C, before and after; a bias and core deck with the
        mismatch switched on one device group at a time (doc/notes/biascore.md, section 5)
-     - closed: the VBE0 spread scales 1.282× in place of 1.055×, and the trimmed error at 125 °C is
-       +0.353 ± 0.412 °C (3σ) in place of +0.265 ± 0.669 °C (model at ss, 2026-12-22 00:21 UTC, commit
-       91181ec, against 2026-12-21 23:36 UTC, commit 5f44021)
+     - closed: with the npn pair the VBE0 spread scales 1.323× (PTAT 1.313), and the trimmed error at
+       125 °C is +0.134 ± 0.320 °C (3σ) in place of +0.265 ± 0.669 °C (model at ss, 2026-12-22 01:21 UTC
+       on the circuit of commit a003c03, against the signoff run of 2026-12-21 23:05 UTC at commit
+       5f44021); the arrayed MOS loop reached 1.282× (doc/notes/biascore.md, section 5)
