@@ -27,7 +27,7 @@ T_STOP = 4.26e-3
 # sits at one gate of its input pair, inside the chopper, where a pair mismatch would be.
 OS_OTA1 = 3e-3
 OS_CMP = 10e-3
-UNIT_W = 1.01e-6
+UNIT_W = 3.03e-6        # the 3 um unit source, 1 % wide
 QB_NX = 1.16
 C_SUM_CU = 3.0          # Ca1 + Ca2 on each summing node, in Cu: refers the comparator offset to the sum
 
@@ -44,7 +44,7 @@ def insert_errors(net, run_dir):
     edits = [
         (r"^(xm1\s+d1\s+)gp(\s+tail\s+tail\s+sg13_lv_pmos\b.*)$", rf"\1gp_os\2\nvins_os1 gp_os gp dc {OS_OTA1}"),
         (r"^(\.subckt cmp \S+ \S+ )inp\b(.*)$", rf"\1inp_pin\2\nvins_cmp inp inp_pin dc {OS_CMP}"),
-        (r"^(x\S+\s+(?:u0\s+vbp\s+vdd|vdd\s+vbp\s+u0)\s+vdd\s+sg13_lv_pmos\b.*?\s)w=1u\b", rf"\1w={UNIT_W:.4g}"),
+        (r"^(x\S+\s+(?:u0\s+vbp\s+vdd|vdd\s+vbp\s+u0)\s+vdd\s+sg13_lv_pmos\b.*?\s)w=3u\b", rf"\1w={UNIT_W:.4g}"),
         (r"^(x\S+\s+qb\s+qb\s+vss\s+vss\s+npn13G2\s+)Nx=1\b", rf"\1Nx={QB_NX}"),
     ]
     # device names differ between the schematic and the extraction: the patterns go by nets, and
@@ -59,13 +59,13 @@ def insert_errors(net, run_dir):
     return path
 
 
-def control(vddd):
+def control(vddd, xtrtol):
     bits = "\n".join(f"meas tran bit_d{i} find v(d{i}) at=$&tq" for i in range(14))
     echo = "\n".join(f'echo "bit_d{i} = $&bit_d{i}"' for i in range(14))
     waves = "v(fb) v(busy) v(dec) v(xa.xmod.aoutp) v(xa.xmod.aoutn) v(xa.xmod.boutp) v(xa.xmod.boutn)"
     # ngspice cuts trtol from 7 to 1 for a circuit with XSPICE devices; 2 takes 11 % fewer Newton
     # iterations with the same D word at tt 27 C (doc/design-notes.md)
-    return f"""set xtrtol=2
+    return f"""set xtrtol={xtrtol}
 save {waves} v(valid) v(krange) {' '.join(f'v(d{i})' for i in range(14))}
 tran 0.2u {T_STOP} uic
 let half = {vddd / 2}
@@ -99,16 +99,22 @@ def main():
         need = ["t_busy_s", "t_valid_s", "bit_k"] + [f"bit_d{i}" for i in range(14)]
         # reltol 1e-3: the same D word as 1e-4 at tt 27, ss -40 and ff 125 C in 30 % less time.
         # Sine clock: no breakpoint at each clock edge (benches/lib/cosim.py). A run that meets
-        # "time reversal in Icarus Shim VPI" is repeated once with the pulse clock.
-        for runs, clock in enumerate(("sine", "pulse"), 1):
+        # "time reversal in Icarus Shim VPI" or a stalled step is repeated once with the pulse clock
+        # and ngspice's own trtol for XSPICE circuits, another sequence of steps.
+        for runs, (clock, xtrtol) in enumerate((("sine", 2), ("pulse", 1)), 1):
             deck = cosim.macro_deck("tb: namib-sense, one DECIDE and one CONVERT, controller co-simulated",
-                                    hdr, net_tb, NAMES, control(vddd), reltol=1e-3, clock=clock)
+                                    hdr, net_tb, NAMES, control(vddd, xtrtol), reltol=1e-3, clock=clock)
             try:
                 log, vals = cosim.run_deck(d, "tb", deck, need)
                 break
             except BenchError as e:
-                if "time reversal" in str(e) and runs == 1:
-                    print(f"tb: the {clock} clock's run hit a time reversal; repeated", file=sys.stderr)
+                # the run's whole log, since the error names only its first failed lines
+                path = os.path.join(d, "tb.log")
+                log = open(path).read() if os.path.isfile(path) else ""
+                stalled = "too small" in str(e) or "Timestep too small" in log
+                if ("time reversal" in str(e) + log or stalled) and runs == 1:
+                    what = "a stalled time step" if stalled else "a time reversal"
+                    print(f"tb: the {clock} clock's run hit {what}; repeated", file=sys.stderr)
                     continue
                 raise
     except BenchError as e:

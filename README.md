@@ -19,8 +19,8 @@ is not met or not built yet is listed in `signoff/pending`.
 ```
               vbp vbn vbpc vbnc vcm          vbe0, vbe1 (sensed)        y1              y2
  pda ─► [bias] ─────────────► [core] ───────────────────► [int1: OTA1] ──► [int2: OTA2] ──► Σ ──► [cmp] ─► bs
-          beta multiplier     9 PMOS units, 18 DEM TGs     Cs 12 Cu            C2in 1 Cu      Ca1 1 Cu  StrongARM
-          rhigh, start-up     QA, QB: 8 + 8 npn13G2        Cfb 2 | 4 Cu        Cint2 4 Cu     Ca2 2 Cu  + SR latch
+          npn pair ΔVBE/R1    9 PMOS units (3 I_u), 18 TGs Cs 12 Cu            C2in 1 Cu      Ca1 1 Cu  StrongARM
+          rppd, PTAT I_u      QA, QB: 8 + 8 npn13G2        Cfb 2 | 4 Cu        Cint2 4 Cu     Ca2 2 Cu  + SR latch
                               + dummies, 4 sense TGs       Cint1 16 | 32 Cu                               │
                                                            chopped                                          │
           ┌─────────── phases, cf1/cf2, fb, dem, swp, chop, ksel, dec, rst_int, cmpclk (all with complements)┘

@@ -14,8 +14,8 @@ logic supply. The blocks are listed below.
 
 | Block | Contents |
 |---|---|
-| bias | Self-biased beta multiplier on an rhigh resistor, cascoded, with a start-up circuit released by pd and a follower that drives the common-mode level vcm |
-| core | Nine unit PMOS sources, QA and QB of 8 npn13G2 each in a common centroid inside a dummy ring, 18 dynamic element matching gates and 4 sense gates (four-wire) |
+| bias | PTAT reference from an npn pair (Q1 and eight Q2) on an rppd resistor, cascoded, with a start-up circuit released by pd and a follower that drives the common-mode level vcm |
+| core | Nine PMOS sources of 3 I_u each, QA and QB of 8 npn13G2 each in a common centroid inside a dummy ring, 18 dynamic element matching gates and 4 sense gates (four-wire) |
 | int1 | Folded-cascode OTA1 with gain boost, input and output choppers and SC common-mode feedback, Cs of 12 Cu, Cfb of 2 or 4 Cu, Cint1 of 16 or 32 Cu |
 | int2 | Single-stage OTA2 with SC common-mode feedback, C2in of 1 Cu and Cint2 of 4 Cu |
 | cmp | StrongARM comparator with an SR latch, reset at the start of each conversion |

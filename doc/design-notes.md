@@ -476,3 +476,18 @@ the failures met at the level of the macro, the controller and the benches.
     cause was not found. Fix: l = 8 µm (note 55), with which tb converted at ss −40 °C (−0.713 °C,
     model agreement 0.000243) and ff 125 °C (+1.606 °C, 0.000201) on commit 4415d7b (runs
     build/sim/tb3_ss-40 and tb3_ff125).
+57. **One model run of 960 gave an OTA2 test point at 0.276 V in place of 0.2 V (ss 0 °C, sample 39,
+    CI run of commit 7288dfe, 2026-12-22).** Cause: the block simulation's nodesets
+    (model/namib/nodesets) were still those of the MOS bias and the narrower OTA2 pair, so circuit 2
+    started far from its operating point and, in that sample, converged to another one at 0 °C; the
+    same run's model bench took 3,779 s in all against 1,492 s before. Fix: model/gen_nodesets.py
+    rerun on the present leaves. The same 40 samples at ss 0 °C then converged with no gmin
+    stepping, and ss −40, ss 125, tt 125 and ff 125 °C gave no failed run (signoff sim,
+    2026-12-22 02:10 UTC). Circuit 1 still needs about two gmin steppings a run hot and cold.
+58. **tb at tt 27 °C stopped at 2.24 ms with "timestep too small" on Q2 of the bias (CI run of commit
+    7288dfe).** The same circuit converted at ff 125 and ss −40 °C, and the earlier clamp gave the
+    same stop at ss −40 °C (note 56), so it follows the step sequence through the npn loop rather
+    than a fault of the circuit. Fix: tb repeats such a run once, as it does a time reversal, with the
+    pulse clock and xtrtol 1, a different sequence of steps. The tb_err copy of the netlist now
+    widens the 3 µm unit source by 1 % (its pattern still looked for w = 1 µm, so the inserted
+    errors found no unit and the run stopped).
