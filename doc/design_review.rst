@@ -95,7 +95,7 @@ The first review of the plan found R1-R12, and the project's own second review o
      - CI time estimated at 100-180 minutes
      - per-bench time printed; DECIDE 4 cycles; one ngspice session a model run
      - ``.ci/run`` prints each bench's time and the CPU sum against 180 minutes
-     - open: 326 CPU minutes in the CI run of 48f496e (295 in that of 07938fd, 473 in that of d035a9c) against 180, after a sine clock in tb and generated nodesets in the model (design notes 36, 37); make test took 54 minutes on 8 cores (pending: ``ci_bench_time``)
+     - closed: 151 CPU minutes in the CI run of 208ddb9 (2026-12-22) against 180, make test 25 minutes on 8 cores; 108 in a signoff run of 5f44021 on the same machine after the block simulation left the core's inert dummies out and tb took xtrtol 2 (design notes 46, 47); 326 in the CI run of 48f496e on a slower machine
    * - R12
      - C
      - settle target and quantisation in the resolution budget

@@ -338,13 +338,14 @@ judged at tt 27 °C, and the other temperatures are given where a run was made.
 | 125 | 10.026 | 4.644 | 14.671 | 1.0358 | signoff sim, 2026-12-21 17:47, 48f496e |
 <!-- gen:current:end -->
 
-The runs at −40 and 125 °C are one `signoff sim signoff/namib.toml iact --corner tt --at temp=-40,125`
-at commit 48f496e, the commit of the run of section 4. At 125 °C the macro draws 14.7 µA, 10.0 µA of
-it from vdda, so the 10 µA of the specification holds at 27 °C, where its row judges it, and not
-across the temperature range. Between 27 and 125 °C the vdda current doubles and the vddd current
-grows 2.6 times, more than the PTAT bias accounts for; the part of each that is leakage was not
-separated. The plot below gives the active current and the power-down current of
-section 6.2.
+The runs at −40 and 125 °C at tt and ff are one `signoff sim signoff/namib.toml iact --corner tt,ff
+--at temp=-40,125` at commit 208ddb9, the commit of the run of section 4; the run at tt 125 °C with
+both supplies at 1.32 V is the project row active_current_hot of that run. At tt 27 °C, where the
+locked row judges it, the macro draws 6.83 µA. Hot, the specification's 10 µA is not met yet: at
+tt 125 °C and 1.32 V the macro draws 12.10 µA, 6.71 µA from vdda and 5.39 µA from vddd, most of the
+latter the leakage of the controller's cells. The bias's unit current is PTAT (1.65 times from −40
+to 125 °C at tt), and the core's units carry three of them (doc/notes/biascore.md). The plot below
+gives the active current and the power-down current of section 6.2.
 
 ![Supply current](supply_current.png)
 
@@ -457,8 +458,8 @@ The following limits apply to every figure above.
 - The rows that list the core simulate the drawn core's extraction with capacitance only. The bias,
   both OTAs, the comparator, the modulator's switches and capacitors and the logic are schematics.
 - The resolution is an estimate from `.noise` and kT/C, not a noisy conversion.
-- The active current is judged at tt 27 °C only, and it rises with temperature to 14.7 µA at 125 °C,
-  over the 10 µA of the specification (section 6.1).
+- The active current meets the specification's 10 µA at tt 27 °C and not hot: 12.10 µA at tt 125 °C
+  with both supplies at 1.32 V (section 6.1, row active_current_hot, pending).
 - The wake, tb and iact (vdda) benches run the controller co-simulated from its RTL. The controller
   runs on transistors only in the iact (vddd), rail and ipd benches.
 - The tb bench and iact's vdda run drive the slot clock as a sine, which sets no breakpoints, so the
@@ -467,7 +468,7 @@ The following limits apply to every figure above.
 - Above about 5 °C the core works outside the fitted range of the npn13G2 card (section 3).
 - The decoder constants are fitted on the extracted core at tt without mismatch
   (`model/namib/constants.json`, which names the commit and run that made it). The fit's largest
-  residual is 0.09 °C, and the other corners are decoded with the same constants.
+  residual is 0.037 °C, and the other corners are decoded with the same constants.
 - The controller's flow counts the flow DRC deck's global density and coverage rules apart
   (`density_markers`, 15 in a block without fill); they are judged over the whole chip, whose fill
   closes them (doc/notes/flow.md).
