@@ -83,6 +83,15 @@ def parse_where(where):
     return m.group(1), (float(m.group(2)) if m.group(2) else None)
 
 
+def where_run(where):
+    """The run folder's name of a place with more conditions than a temperature
+    ('tt temp=125 vdd=1.32 vddd=1.32' -> 'tt_temp_125_vdd_1.32_vddd_1.32'), else None."""
+    fields = where.split(", ")[0].split()
+    if len(fields) <= 2:
+        return None
+    return "_".join([fields[0]] + [part for f in fields[1:] for part in f.split("=", 1)])
+
+
 def supply_of(where):
     """The analog supply that a place names (vdd=1.32), or None at the corner's own."""
     m = re.search(r"\bvdd=(-?[0-9.]+)", where)
@@ -327,7 +336,7 @@ def check_values(run):
                 mean, s3 = mean_3sigma(run.samples(spec.bench, spec.value_name, corner, temp))
                 expect = sorted([mean - s3, mean + s3])
             else:
-                expect = [run.get(spec.bench, spec.value_name, corner, temp)]
+                expect = [run.get(spec.bench, spec.value_name, corner, temp, rname=where_run(where))]
             if len(vals) != len(expect) or not all(close(a, b, 1e-5) for a, b in zip(sorted(vals), expect)):
                 raise RunError(f"{row} at {where}: values.csv has {vals}, the run's logs give {expect}")
 

@@ -93,13 +93,13 @@ The constants below are fitted once on the extracted core at the typical corner 
 <!-- gen:constants:begin -->
 | Constant | Value |
 |---|---|
-| α0 | 7.5773224 |
-| A (°C) | 723.12619 |
-| B (°C) | −264.83698 |
-| μ_ref | 0.42501154 |
-| c0 (°C) | 0.000955565 |
-| c1 (°C) | 33.5412 |
-| Largest fit residual (°C) | 0.0909 |
+| α0 | 8.6659391 |
+| A (°C) | 706.40596 |
+| B (°C) | −276.83321 |
+| μ_ref | 0.45205339 |
+| c0 (°C) | 0.000194739 |
+| c1 (°C) | 7.04031 |
+| Largest fit residual (°C) | 0.0368 |
 <!-- gen:constants:end -->
 
 Untrimmed, α = α0. To trim, one conversion X30 is taken with the part at 30 °C, μ* is found from the
@@ -125,7 +125,7 @@ extrapolation.
 ## 4. Results against the specification
 
 <!-- gen:run:begin -->
-The figures of sections 4 to 8 come from `signoff run signoff/namib.toml` of 2026-12-21 18:44 UTC at commit 48f496e (verdict **SIGNOFF PASS**), unless a table names another run. In that run the lock check gave pass, and the planted faults were caught: ctrl_dem_no_swap (by spec:ctrl_bench), r1_wrong_resistor (by spec:model_nominal), startup_switch_pdb (by spec:bias_startup).
+The figures of sections 4 to 8 come from `signoff run signoff/namib.toml` of 2026-12-22 02:45 UTC at commit 208ddb9 (verdict **SIGNOFF OPEN**), unless a table names another run. In that run the lock check gave pass, and the planted faults were caught: ctrl_dem_no_swap (by spec:ctrl_bench), r1_wrong_resistor (by spec:model_nominal), startup_switch_pdb (by spec:bias_startup).
 <!-- gen:run:end -->
 
 The locked rows of the specification are given below with their worst value, the place of that value
@@ -138,19 +138,19 @@ missed "on the schematic".
 <!-- gen:locked:begin -->
 | Row | Figure | Limit | Worst | Unit | Where (worst) | Margin | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| inaccuracy_trimmed | `model.trimmed_err_c` | ≥ −2 and ≤ 2 | 0.9808 | °C | ss, 125 °C | 1.019 | model, extracted core | met on the schematic |
-| inaccuracy_trimmed_stretch (stretch) | `model.trimmed_err_c` | ≥ −1 and ≤ 1 | 0.9808 | °C | ss, 125 °C | 0.01925 | model, extracted core | met on the schematic (stretch) |
-| temp_untrimmed | `tb.temp_err_c` | ≥ −5 and ≤ 5 | −1.911 | °C | ff, 125 °C | 3.089 | transistors, extracted core | met on the schematic |
-| model_agreement | `tb.mu_model_err` | ≤ 0.002 | 0.00068 | – | ss, −40 °C | 0.00132 | transistors, extracted core | met on the schematic |
-| resolution | `resolution.res_est_mk` | ≤ 50 | 26.52 | mK rms | ss, −40 °C | 23.48 | model (noise estimate), extracted core | met on the schematic |
-| resolution_stretch (stretch) | `resolution.res_est_mk` | ≤ 25 | 26.52 | mK rms | ss, −40 °C | −1.515 | model (noise estimate), extracted core | missed on the schematic (stretch) |
-| active_current | `iact.i_active_ua` | ≤ 10 | 6.84 | µA | tt, 27 °C | 3.16 | transistors, extracted core | met on the schematic |
-| powerdown_current | `ipd.i_pd_ua` | ≤ 2 | 1.627 | µA | ff, 125 °C | 0.3733 | transistors, extracted core | met on the schematic |
-| wakeup | `wake.t_wake_us` | ≤ 50 | 40.17 | µs | tt, −40 °C | 9.831 | transistors, extracted core | met on the schematic |
-| ota1_phase_margin | `ota1_pm.pm_deg` | ≥ 60 | 108.7 | ° | ff | 48.65 | transistors, extracted core | met on the schematic |
-| works_typical | `tb.temp_err_c` | ≥ −5 and ≤ 5 | 0.068 | °C | tt, 27 °C | 4.932 | transistors, extracted core | met on the schematic |
-| ota2_phase_margin | `ota2_pm.pm_deg` | ≥ 60 | 123.5 | ° | ss | 63.55 | transistors | met on the schematic |
-| bias_startup | `startup.t_settle_us` | ≤ 20 | 9.891 | µs | ss, −40 °C | 10.11 | transistors, extracted core | met on the schematic |
+| inaccuracy_trimmed | `model.trimmed_err_c` | ≥ −2 and ≤ 2 | 0.7484 | °C | ff, 125 °C | 1.252 | model, extracted core | met on the schematic |
+| inaccuracy_trimmed_stretch (stretch) | `model.trimmed_err_c` | ≥ −1 and ≤ 1 | 0.7484 | °C | ff, 125 °C | 0.2516 | model, extracted core | met on the schematic (stretch) |
+| temp_untrimmed | `tb.temp_err_c` | ≥ −5 and ≤ 5 | −2.341 | °C | ss, 125 °C | 2.659 | transistors, extracted core | met on the schematic |
+| model_agreement | `tb.mu_model_err` | ≤ 0.002 | 0.000243 | – | ss, −40 °C | 0.001757 | transistors, extracted core | met on the schematic |
+| resolution | `resolution.res_est_mk` | ≤ 50 | 27.23 | mK rms | ss, −40 °C | 22.77 | model (noise estimate), extracted core | met on the schematic |
+| resolution_stretch (stretch) | `resolution.res_est_mk` | ≤ 25 | 27.23 | mK rms | ss, −40 °C | −2.231 | model (noise estimate), extracted core | missed on the schematic (stretch) |
+| active_current | `iact.i_active_ua` | ≤ 10 | 6.825 | µA | tt, 27 °C | 3.175 | transistors, extracted core | met on the schematic |
+| powerdown_current | `ipd.i_pd_ua` | ≤ 2 | 1.631 | µA | ff, 125 °C | 0.3693 | transistors, extracted core | met on the schematic |
+| wakeup | `wake.t_wake_us` | ≤ 50 | 40.17 | µs | ss, −40 °C | 9.831 | transistors, extracted core | met on the schematic |
+| ota1_phase_margin | `ota1_pm.pm_deg` | ≥ 60 | 101.3 | ° | ff | 41.26 | transistors, extracted core | met on the schematic |
+| works_typical | `tb.temp_err_c` | ≥ −5 and ≤ 5 | 0.07 | °C | tt, 27 °C | 4.93 | transistors, extracted core | met on the schematic |
+| ota2_phase_margin | `ota2_pm.pm_deg` | ≥ 60 | 135 | ° | tt | 75.01 | transistors | met on the schematic |
+| bias_startup | `startup.t_settle_us` | ≤ 20 | 14.54 | µs | tt, −40 °C | 5.458 | transistors, extracted core | met on the schematic |
 | ctrl_bench | `ctrl_rtl.failures` | ≤ 0 | 0 | – | tt | 0 | RTL simulation | met |
 | ctrl_reset | `ctrl_rtl.reset_unknowns` | ≤ 0 | 0 | – | tt | 0 | RTL simulation | met |
 | ctrl_route | `ctrl_flow.route_violations` | ≤ 0 | 0 | – | tt | 0 | OpenROAD flow | met |
@@ -165,23 +165,24 @@ errors and the nominal circuit in the model.
 <!-- gen:own:begin -->
 | Row | Figure | Limit | Worst | Unit | Where (worst) | Margin | Source | Status |
 |---|---|---|---|---|---|---|---|---|
+| active_current_hot | `iact.i_active_ua` | ≤ 10 | 12.1 | µA | tt, 125 °C, 1.32 V | −2.101 | transistors, extracted core | missed on the schematic |
 | rail_min | `rail.vddl_min_v` | ≥ 0.97 | 1.004 | V | ss, −40 °C | 0.0336 | transistors, extracted core | met on the schematic |
-| supply_sensitivity | `supply.supply_c_per_v` | ≥ −1 and ≤ 1 | −0.7507 | °C/V | ff | 0.2493 | model, extracted core | met on the schematic |
-| wake_dvbe_settled | `wake.dvbe_err_uv` | ≤ 20 | 14.6 | µV | ff, 125 °C | 5.4 | transistors, extracted core | met on the schematic |
-| wake_vbe0_settled | `wake.vbe0_err_mv` | ≤ 1 | 0.014 | mV | tt, −40 °C | 0.986 | transistors, extracted core | met on the schematic |
-| wake_cm1_settled | `wake.cm1_err_mv` | ≤ 10 | 2.474 | mV | ff, 125 °C | 7.526 | transistors, extracted core | met on the schematic |
-| wake_cm2_settled | `wake.cm2_err_mv` | ≤ 10 | 1.295 | mV | ff, 125 °C | 8.705 | transistors, extracted core | met on the schematic |
-| startup_node_low | `startup.z_mv` | ≤ 50 | 6.285 | mV | ff, −40 °C | 43.72 | transistors, extracted core | met on the schematic |
-| wake_vcm_settled | `wake.vcm_err_mv` | ≤ 2 | 0.159 | mV | ff, 125 °C | 1.841 | transistors, extracted core | met on the schematic |
-| ota1_boost_overshoot | `ota_steps.ota1_boost_overshoot_pct` | ≤ 10 | 3.543 | % | ff | 6.457 | transistors | met on the schematic |
-| ota1_boost_settle | `ota_steps.ota1_boost_settle_us` | ≤ 2 | 1.273 | µs | ss | 0.727 | transistors | met on the schematic |
-| cmfb1_overshoot | `ota_steps.cmfb1_overshoot_pct` | ≤ 10 | 1.43 | % | ff | 8.57 | transistors | met on the schematic |
+| supply_sensitivity | `supply.supply_c_per_v` | ≥ −1 and ≤ 1 | −0.5875 | °C/V | ff | 0.4125 | model, extracted core | met on the schematic |
+| wake_dvbe_settled | `wake.dvbe_err_uv` | ≤ 20 | 15.6 | µV | ff, 125 °C | 4.4 | transistors, extracted core | met on the schematic |
+| wake_vbe0_settled | `wake.vbe0_err_mv` | ≤ 1 | 0.016 | mV | ss, 125 °C | 0.984 | transistors, extracted core | met on the schematic |
+| wake_cm1_settled | `wake.cm1_err_mv` | ≤ 10 | 1.331 | mV | ss, 125 °C | 8.669 | transistors, extracted core | met on the schematic |
+| wake_cm2_settled | `wake.cm2_err_mv` | ≤ 10 | 2.526 | mV | ff, 125 °C | 7.474 | transistors, extracted core | met on the schematic |
+| startup_node_low | `startup.z_mv` | ≤ 50 | 7.82 | mV | ff, −40 °C | 42.18 | transistors, extracted core | met on the schematic |
+| wake_vcm_settled | `wake.vcm_err_mv` | ≤ 2 | 0.559 | mV | ff, 125 °C | 1.441 | transistors, extracted core | met on the schematic |
+| ota1_boost_overshoot | `ota_steps.ota1_boost_overshoot_pct` | ≤ 10 | 0.07287 | % | tt | 9.927 | transistors | met on the schematic |
+| ota1_boost_settle | `ota_steps.ota1_boost_settle_us` | ≤ 2 | 1.226 | µs | ss | 0.7739 | transistors | met on the schematic |
+| cmfb1_overshoot | `ota_steps.cmfb1_overshoot_pct` | ≤ 10 | 2.607 | % | ff | 7.393 | transistors | met on the schematic |
 | cmfb1_settle | `ota_steps.cmfb1_settle_us` | ≤ 250 | 138.3 | µs | tt | 111.7 | transistors | met on the schematic |
-| cmfb2_overshoot | `ota_steps.cmfb2_overshoot_pct` | ≤ 10 | 1.632 | % | tt | 8.368 | transistors | met on the schematic |
-| cmfb2_settle | `ota_steps.cmfb2_settle_us` | ≤ 250 | 138.3 | µs | tt | 111.7 | transistors | met on the schematic |
-| tb_inserted_errors | `tb_err.temp_err_c` | ≥ −5 and ≤ 5 | 0.117 | °C | tt, 27 °C | 4.883 | transistors, extracted core | met on the schematic |
-| tb_inserted_agreement | `tb_err.mu_model_err` | ≤ 0.002 | 0.000102 | – | tt, 27 °C | 0.001898 | transistors, extracted core | met on the schematic |
-| model_nominal | `model.trimmed_err_c` | ≥ −2 and ≤ 2 | 0.32 | °C | ss, 125 °C | 1.68 | model, extracted core | met on the schematic |
+| cmfb2_overshoot | `ota_steps.cmfb2_overshoot_pct` | ≤ 10 | 2.79 | % | tt | 7.21 | transistors | met on the schematic |
+| cmfb2_settle | `ota_steps.cmfb2_settle_us` | ≤ 250 | 163.3 | µs | tt | 86.72 | transistors | met on the schematic |
+| tb_inserted_errors | `tb_err.temp_err_c` | ≥ −5 and ≤ 5 | 0.12 | °C | tt, 27 °C | 4.88 | transistors, extracted core | met on the schematic |
+| tb_inserted_agreement | `tb_err.mu_model_err` | ≤ 0.002 | 0.0001 | – | tt, 27 °C | 0.001929 | transistors, extracted core | met on the schematic |
+| model_nominal | `model.trimmed_err_c` | ≥ −2 and ≤ 2 | 0.2905 | °C | ff, 125 °C | 1.71 | model, extracted core | met on the schematic |
 <!-- gen:own:end -->
 
 ## 5. Accuracy
@@ -201,21 +202,23 @@ The mean and 3σ over the 40 samples are given below in °C.
 <!-- gen:trimmed:begin -->
 | T (°C) | tt mean | tt 3σ | ss mean | ss 3σ | ff mean | ff 3σ |
 |---|---|---|---|---|---|---|
-| −40 | 0.088 | 0.249 | 0.083 | 0.258 | 0.112 | 0.237 |
-| −20 | 0.000 | 0.193 | −0.011 | 0.188 | 0.020 | 0.183 |
-| 0 | −0.031 | 0.128 | −0.039 | 0.123 | −0.009 | 0.130 |
-| 15 | −0.010 | 0.139 | −0.008 | 0.156 | −0.018 | 0.097 |
-| 50 | 0.048 | 0.104 | 0.050 | 0.126 | 0.034 | 0.120 |
-| 75 | 0.122 | 0.209 | 0.132 | 0.244 | 0.092 | 0.222 |
-| 100 | 0.193 | 0.478 | 0.235 | 0.514 | 0.196 | 0.482 |
-| 125 | 0.184 | 0.665 | 0.280 | 0.700 | 0.255 | 0.692 |
+| −40 | 0.023 | 0.140 | −0.021 | 0.111 | 0.025 | 0.137 |
+| −20 | 0.022 | 0.112 | −0.011 | 0.090 | 0.019 | 0.132 |
+| 0 | 0.017 | 0.127 | −0.003 | 0.083 | 0.004 | 0.096 |
+| 15 | 0.008 | 0.116 | −0.001 | 0.092 | −0.001 | 0.079 |
+| 50 | 0.013 | 0.114 | −0.006 | 0.108 | 0.004 | 0.107 |
+| 75 | 0.023 | 0.138 | −0.011 | 0.115 | 0.030 | 0.127 |
+| 100 | 0.117 | 0.286 | 0.078 | 0.251 | 0.163 | 0.318 |
+| 125 | 0.152 | 0.303 | 0.134 | 0.320 | 0.299 | 0.450 |
 <!-- gen:trimmed:end -->
 
 The mean error stays within ±0.3 °C at every point, with the decoder constants fitted on the
-extracted core. The spread (3σ) stays below 0.3 °C up to 75 °C and rises to about 0.7 °C in k2 at
-125 °C, where the capacitor term is largest, because the trim is taken in k1 and leaves the ratio of
-the two ranges' feedback capacitors untrimmed. Mean ± 3σ therefore comes closest to the limits at
-125 °C.
+extracted core. The spread (3σ) stays below 0.15 °C up to 75 °C and rises to 0.25-0.45 °C in k2 at
+100 and 125 °C, where the capacitor term is largest, because the trim is taken in k1 and leaves the
+ratio of the two ranges' feedback capacitors untrimmed. Mean ± 3σ therefore comes closest to the
+limits at ff 125 °C (0.75 °C). The bias's unit current is set by an npn pair, whose mismatch moves
+VBE0 in proportion to the absolute temperature, so the trim removes it (doc/notes/biascore.md,
+section 5).
 
 ### 5.2 Error budget
 
@@ -228,14 +231,14 @@ are given below at the worst point of `inaccuracy_trimmed`, together with the la
 largest 3σ of each term over the 24 points of the row.
 
 <!-- gen:budget:begin -->
-| Term (°C) | Mean at ss, 125 °C | 3σ at ss, 125 °C | Largest mean (where) | Largest 3σ (where) |
+| Term (°C) | Mean at ff, 125 °C | 3σ at ff, 125 °C | Largest mean (where) | Largest 3σ (where) |
 |---|---|---|---|---|
-| Front end: ΔVBE, VBE0 and the measured capacitors, ideal loop | 0.273 | 0.659 | 0.273 (ss, 125 °C) | 0.684 (ff, 125 °C) |
-| of which the capacitor ratios | 0.020 | 0.403 | 0.020 (ss, 125 °C) | 0.403 (ss, 125 °C) |
-| Loop and quantisation | 0.007 | 0.125 | 0.021 (ss, 15 °C) | 0.151 (ss, 15 °C) |
-| of which the OTAs' finite gain | 0.004 | 0.033 | 0.007 (ff, 100 °C) | 0.072 (ff, 100 °C) |
-| of which OTA1's offset | 0.004 | 0.114 | −0.010 (tt, 15 °C) | 0.119 (ss, 100 °C) |
-| Trimmed error | 0.280 | 0.700 | 0.280 (ss, 125 °C) | 0.700 (ss, 125 °C) |
+| Front end: ΔVBE, VBE0 and the measured capacitors, ideal loop | 0.301 | 0.457 | 0.301 (ff, 125 °C) | 0.457 (ff, 125 °C) |
+| of which the capacitor ratios | 0.003 | 0.306 | 0.024 (tt, 100 °C) | 0.321 (ff, 100 °C) |
+| Loop and quantisation | −0.002 | 0.164 | 0.018 (ss, 100 °C) | 0.206 (ff, 100 °C) |
+| of which the OTAs' finite gain | 0.005 | 0.123 | 0.011 (tt, 100 °C) | 0.123 (ff, 125 °C) |
+| of which OTA1's offset | 0.001 | 0.164 | 0.007 (ss, 75 °C) | 0.164 (ff, 125 °C) |
+| Trimmed error | 0.299 | 0.450 | 0.299 (ff, 125 °C) | 0.450 (ff, 125 °C) |
 <!-- gen:budget:end -->
 
 The front-end and loop terms add up to the trimmed error. The capacitor, gain and offset terms are
@@ -258,15 +261,15 @@ model's μ and the transistors' μ for the same conversion.
 <!-- gen:untrimmed:begin -->
 | Corner | T (°C) | Range | X | Error (°C) | Model μ error |
 |---|---|---|---|---|---|
-| tt | −40 | k1 | 0.358176 | 0.335 | 0.000363 |
-| tt | 27 | k1 | 0.536015 | 0.068 | 0.000136 |
-| tt | 125 | k2 | 0.463001 | 0.014 | 0.000163 |
-| ss | −40 | k1 | 0.358631 | 0.532 | 0.000680 |
-| ss | 27 | k1 | 0.536318 | 0.166 | 0.000306 |
-| ss | 125 | k2 | 0.463455 | 0.191 | 0.000000 |
-| ff | −40 | k1 | 0.356358 | −0.455 | 0.000137 |
-| ff | 27 | k1 | 0.532530 | −1.067 | 0.000034 |
-| ff | 125 | k2 | 0.458078 | −1.911 | 0.000288 |
+| tt | −40 | k1 | 0.349542 | 0.142 | 0.000193 |
+| tt | 27 | k1 | 0.522760 | 0.070 | 0.000107 |
+| tt | 125 | k2 | 0.456942 | 0.091 | 0.000041 |
+| ss | −40 | k1 | 0.347648 | −0.713 | 0.000243 |
+| ss | 27 | k1 | 0.518670 | −1.289 | 0.000179 |
+| ss | 125 | k2 | 0.450579 | −2.341 | 0.000000 |
+| ff | −40 | k1 | 0.350602 | 0.620 | 0.000145 |
+| ff | 27 | k1 | 0.525184 | 0.871 | 0.000071 |
+| ff | 125 | k2 | 0.460956 | 1.606 | 0.000201 |
 <!-- gen:untrimmed:end -->
 
 The same conversion at tt 27 °C was repeated with errors inserted in the netlist (a 3 mV offset at
@@ -276,8 +279,8 @@ below. The result moved by less than 0.1 °C, and the model followed it.
 <!-- gen:inserted:begin -->
 | Bench | X | Error (°C) | Model μ error |
 |---|---|---|---|
-| tb | 0.536015 | 0.068 | 0.000136 |
-| tb_err | 0.536166 | 0.117 | 0.000102 |
+| tb | 0.522760 | 0.070 | 0.000107 |
+| tb_err | 0.522911 | 0.120 | 0.000071 |
 <!-- gen:inserted:end -->
 
 ### 5.4 Supply sensitivity
@@ -289,9 +292,9 @@ temperatures are given below, with the sensitivity taken from the two ends of th
 <!-- gen:supply:begin -->
 | Corner | Decoded T at 1.20 V (°C) | Change at 1.08 V (°C) | Change at 1.32 V (°C) | VBE0 change 1.08 → 1.32 V (mV) | Sensitivity (°C/V) |
 |---|---|---|---|---|---|
-| tt | 27.02 | 0.0000 | −0.0246 | 0.287 | −0.1026 |
-| ss | −39.94 | 0.0329 | 0.0000 | 0.397 | −0.1371 |
-| ff | 125.31 | 0.0901 | −0.0901 | 0.416 | −0.7507 |
+| tt | 27.01 | 0.0000 | 0.0000 | 0.231 | 0.0000 |
+| ss | −39.97 | −0.0345 | 0.0000 | 0.216 | 0.1439 |
+| ff | 125.38 | 0.0564 | −0.0846 | 0.353 | −0.5875 |
 <!-- gen:supply:end -->
 
 ### 5.5 Resolution
@@ -309,15 +312,15 @@ estimate adds the quantisation term to it the same way.
 <!-- gen:resolution:begin -->
 | Corner | T (°C) | Range | kT/C | Core | OTA1 | OTA2 | Noise | Quantisation | Estimate |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | −40 | k1 | 12.6 | 12.9 | 13.3 | 0.9 | 22.4 | 12.9 | 25.8 |
-| tt | 27 | k1 | 12.3 | 13.4 | 13.1 | 0.9 | 22.4 | 7.6 | 23.7 |
-| tt | 125 | k2 | 10.9 | 14.2 | 12.2 | 1.5 | 21.7 | 9.1 | 23.6 |
-| ss | −40 | k1 | 12.6 | 13.5 | 13.8 | 0.9 | 23.0 | 13.1 | 26.5 |
-| ss | 27 | k1 | 12.3 | 14.4 | 13.6 | 0.9 | 23.3 | 8.0 | 24.7 |
-| ss | 125 | k2 | 10.9 | 15.1 | 12.9 | 1.6 | 22.7 | 9.2 | 24.5 |
-| ff | −40 | k1 | 12.6 | 12.1 | 13.1 | 0.9 | 21.8 | 13.4 | 25.6 |
-| ff | 27 | k1 | 12.3 | 12.4 | 12.9 | 0.9 | 21.7 | 7.6 | 23.0 |
-| ff | 125 | k2 | 10.9 | 13.5 | 12.0 | 1.5 | 21.2 | 9.3 | 23.1 |
+| tt | −40 | k1 | 12.8 | 12.1 | 13.5 | 1.0 | 22.2 | 14.3 | 26.5 |
+| tt | 27 | k1 | 12.2 | 11.6 | 13.1 | 1.0 | 21.4 | 8.1 | 22.9 |
+| tt | 125 | k2 | 10.5 | 10.1 | 11.9 | 1.6 | 18.8 | 9.0 | 20.9 |
+| ss | −40 | k1 | 12.8 | 12.3 | 14.2 | 1.0 | 22.7 | 15.0 | 27.2 |
+| ss | 27 | k1 | 12.2 | 12.3 | 13.7 | 1.0 | 22.2 | 7.9 | 23.5 |
+| ss | 125 | k2 | 10.5 | 10.2 | 12.5 | 1.7 | 19.3 | 9.2 | 21.4 |
+| ff | −40 | k1 | 12.8 | 11.8 | 13.4 | 1.0 | 22.0 | 13.9 | 26.0 |
+| ff | 27 | k1 | 12.2 | 11.2 | 13.0 | 1.0 | 21.1 | 7.7 | 22.5 |
+| ff | 125 | k2 | 10.5 | 10.6 | 11.8 | 1.6 | 19.0 | 9.0 | 21.1 |
 <!-- gen:resolution:end -->
 
 ## 6. Supply current
@@ -331,11 +334,19 @@ RTL's register state and checked against the RTL at every clock period. The `act
 judged at tt 27 °C, and the other temperatures are given where a run was made.
 
 <!-- gen:current:begin -->
-| T (°C) | vdda (µA) | vddd (µA) | Both pins (µA) | Logic rail minimum (V) | Run |
-|---|---|---|---|---|---|
-| −40 | 3.107 | 1.479 | 4.585 | 1.0906 | signoff sim, 2026-12-21 17:47, 48f496e |
-| 27 | 5.078 | 1.761 | 6.840 | 1.0733 | signoff run, 2026-12-21 18:44, 48f496e |
-| 125 | 10.026 | 4.644 | 14.671 | 1.0358 | signoff sim, 2026-12-21 17:47, 48f496e |
+| Corner | T (°C) | Supply (V) | vdda (µA) | vddd (µA) | Both pins (µA) | Logic rail minimum (V) | Run |
+|---|---|---|---|---|---|---|---|
+| tt | −40 | 1.20 | 3.951 | 1.479 | 5.430 | 1.0906 | signoff sim, 2026-12-22 02:52, 208ddb9 |
+| tt | 27 | 1.20 | 5.064 | 1.761 | 6.825 | 1.0733 | signoff run, 2026-12-22 02:45, 208ddb9 |
+| tt | 125 | 1.20 | 6.683 | 4.644 | 11.327 | 1.0358 | signoff sim, 2026-12-22 02:52, 208ddb9 |
+| tt | −40 | 1.32 | 3.974 | 1.883 | 5.857 | 1.1792 | signoff sim, 2026-12-22 02:52, 208ddb9 |
+| tt | 125 | 1.32 | 6.707 | 5.394 | 12.101 | 1.1161 | signoff sim, 2026-12-22 02:58, 208ddb9 |
+| ff | −40 | 1.32 | run failed | run failed | run failed | run failed | signoff sim, 2026-12-22 02:53, 208ddb9 |
+| ff | 125 | 1.32 | 7.495 | 15.925 | 23.420 | 1.0755 | signoff sim, 2026-12-22 03:00, 208ddb9 |
+
+The run at ff, −40 °C (signoff sim, 2026-12-22 02:47, 208ddb9) gave no figure: "iact: ngspice run iact_a failed: Error: time reversal in Icarus Shim VPI!".
+
+The run at ff, −40 °C, 1.32 V (signoff sim, 2026-12-22 02:53, 208ddb9) gave no figure: "iact: ngspice run iact_a failed: Error: time reversal in Icarus Shim VPI!".
 <!-- gen:current:end -->
 
 The runs at −40 and 125 °C at tt and ff are one `signoff sim signoff/namib.toml iact --corner tt,ff
@@ -343,7 +354,9 @@ The runs at −40 and 125 °C at tt and ff are one `signoff sim signoff/namib.to
 both supplies at 1.32 V is the project row active_current_hot of that run. At tt 27 °C, where the
 locked row judges it, the macro draws 6.83 µA. Hot, the specification's 10 µA is not met yet: at
 tt 125 °C and 1.32 V the macro draws 12.10 µA, 6.71 µA from vdda and 5.39 µA from vddd, most of the
-latter the leakage of the controller's cells. The bias's unit current is PTAT (1.65 times from −40
+latter the leakage of the controller's cells. At ff 125 °C it draws 23.42 µA, 15.92 µA of it from
+vddd. The runs at ff −40 °C stopped on a time reversal in the co-simulation, which iact's vdda run
+does not repeat, and gave no figure. The bias's unit current is PTAT (1.65 times from −40
 to 125 °C at tt), and the core's units carry three of them (doc/notes/biascore.md). The plot below
 gives the active current and the power-down current of section 6.2.
 
@@ -358,9 +371,9 @@ extracted core). It is given below at 125 °C, where leakage is highest.
 <!-- gen:powerdown:begin -->
 | Corner | T (°C) | vdda (µA) | vddd (µA) | Both pins (µA) |
 |---|---|---|---|---|
-| tt | 125 | 0.0328 | 0.3045 | 0.3373 |
-| ss | 125 | 0.0188 | 0.0704 | 0.0892 |
-| ff | 125 | 0.0848 | 1.5419 | 1.6267 |
+| tt | 125 | 0.0339 | 0.3066 | 0.3405 |
+| ss | 125 | 0.0210 | 0.0707 | 0.0917 |
+| ff | 125 | 0.0763 | 1.5544 | 1.6307 |
 <!-- gen:powerdown:end -->
 
 ## 7. Wake-up and start-up
@@ -376,12 +389,12 @@ is inside its row. The results are given below.
 <!-- gen:wake:begin -->
 | Corner | T (°C) | Wake-up (µs) | ΔVBE (µV) | VBE0 (mV) | OTA1 CM (mV) | OTA2 CM (mV) | vcm (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | −40 | 40.17 | 0.3 | 0.014 | 0.291 | 0.160 | 0.002 |
-| tt | 125 | 39.54 | 5.0 | 0.005 | 0.163 | 0.282 | 0.135 |
-| ss | −40 | 39.54 | 0.2 | 0.009 | 0.554 | 0.303 | 0.089 |
-| ss | 125 | 39.54 | 6.7 | 0.012 | 0.431 | 0.346 | 0.139 |
-| ff | −40 | 39.54 | 0.3 | 0.011 | 0.324 | 0.901 | 0.058 |
-| ff | 125 | 39.54 | 14.6 | 0.012 | 2.474 | 1.295 | 0.159 |
+| tt | −40 | 39.54 | 0.1 | 0.014 | 0.323 | 0.138 | 0.071 |
+| tt | 125 | 39.54 | 4.4 | 0.006 | 0.828 | 0.614 | 0.179 |
+| ss | −40 | 40.17 | 0.1 | 0.009 | 0.412 | 0.578 | 0.030 |
+| ss | 125 | 39.54 | 5.2 | 0.016 | 1.331 | 1.272 | 0.012 |
+| ff | −40 | 39.54 | 0.2 | 0.015 | 0.509 | 0.880 | 0.184 |
+| ff | 125 | 39.54 | 15.6 | 0.002 | 0.687 | 2.526 | 0.559 |
 <!-- gen:wake:end -->
 
 A run that meets a time reversal in the co-simulation (ngspice rejected a step after the controller
@@ -400,12 +413,12 @@ results are given below, with the start-up node once the bias has settled.
 <!-- gen:startup:begin -->
 | Corner | T (°C) | From zero (µs) | From power-down (µs) | I_u (nA) | vcm (V) | Start-up node (mV) |
 |---|---|---|---|---|---|---|
-| tt | −40 | 8.66 | 8.66 | 94.6 | 0.389 | 3.99 |
-| tt | 125 | 7.21 | 6.86 | 305.8 | 0.488 | 1.07 |
-| ss | −40 | 9.89 | 9.73 | 70.5 | 0.406 | 1.46 |
-| ss | 125 | 7.87 | 7.78 | 226.9 | 0.483 | 0.47 |
-| ff | −40 | 7.40 | 7.40 | 135.8 | 0.376 | 6.28 |
-| ff | 125 | 6.98 | 6.60 | 439.6 | 0.497 | 1.72 |
+| tt | −40 | 14.54 | 14.54 | 81.5 | 0.416 | 4.00 |
+| tt | 125 | 11.89 | 8.96 | 134.8 | 0.511 | 1.76 |
+| ss | −40 | 14.53 | 14.15 | 71.3 | 0.428 | 1.18 |
+| ss | 125 | 12.68 | 11.54 | 119.7 | 0.519 | 0.57 |
+| ff | −40 | 13.91 | 13.91 | 96.2 | 0.405 | 7.82 |
+| ff | 125 | 12.27 | 9.76 | 153.3 | 0.469 | 4.13 |
 <!-- gen:startup:end -->
 
 ## 8. Integrator stability
@@ -417,9 +430,9 @@ both ranges. The results are given below.
 <!-- gen:ota:begin -->
 | Corner | OTA1 PM k1 (°) | OTA1 PM k2 (°) | OTA1 GBW k1 (kHz) | OTA1 A0 (dB) | OTA1 I (µA) | OTA2 PM (°) | OTA2 GBW (kHz) | OTA2 A0 (dB) | OTA2 I (µA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 111.8 | 110.2 | 685 | 88.9 | 2.428 | 126.2 | 2007 | 52.5 | 0.445 |
-| ss | 121.2 | 119.4 | 472 | 87.3 | 1.102 | 123.5 | 1079 | 47.4 | 0.203 |
-| ff | 110.2 | 108.7 | 1339 | 80.3 | 6.885 | 142.1 | 5247 | 48.4 | 1.263 |
+| tt | 105.4 | 105.3 | 354 | 88.8 | 1.627 | 135.0 | 1298 | 50.2 | 0.297 |
+| ss | 128.7 | 127.7 | 416 | 87.1 | 1.114 | 136.6 | 1015 | 46.1 | 0.205 |
+| ff | 101.4 | 101.3 | 411 | 76.9 | 2.417 | 144.1 | 1863 | 48.6 | 0.439 |
 <!-- gen:ota:end -->
 
 ## 9. Layout
@@ -441,7 +454,8 @@ finished.
 <!-- gen:pending:begin -->
 | Row | Status | Worst figure where measured | Reason |
 |---|---|---|---|
-| resolution_stretch | missed on the schematic (stretch) | 26.52 mK rms at ss, −40 °C | a stretch row, printed and gating nothing |
+| resolution_stretch | missed on the schematic (stretch) | 27.23 mK rms at ss, −40 °C | a stretch row, printed and gating nothing |
+| active_current_hot | fail | 12.1 µA at tt, 125 °C, 1.32 V (2 of 2 runs) | 12.10 uA against 10 uA at tt 125 C with both supplies at 1.32 V (signoff sim of iact at commit a003c03, 2026-12-22 01:26 UTC). The analog part, i_vdda_ua 6.71 uA, follows the PTAT bias with the core's units at 3 I_u (10.09 uA on the rhigh bias of commit 5f44021), and is over the about 5 uA aimed at because the core's units carry 3 I_u so that the sampling gates' leakage at 125 C settles on the 1-unit side (doc/design-notes.md, note 53). The logic's part, i_vddd_ua 5.39 uA, is mostly leakage in the controller's 794 cells, which the controller's rework into two blocks with fewer cells cuts |
 <!-- gen:pending:end -->
 
 The pending list at that commit also holds the items below, which are not rows.
@@ -449,8 +463,7 @@ The pending list at that commit also holds the items below, which are not rows.
 <!-- gen:pending_other:begin -->
 | Item | Reason |
 |---|---|
-| ci_bench_time | over the 180-minute budget: the benches' runs added up to 295 CPU minutes in the CI run of 07938fd (tb 9 runs, 125 min, 772-976 s each; model 966 runs, 77 min; tb_err 16 min; iact 16 min; rail 11 min; ota_steps 9 min; ctrl_flow 7 min), down from 473 in the CI run of d035a9c; make test took 49 minutes on 8 cores. Attempts: note 13 (solver, tolerances, edges, steps), note 36 (a clock without breakpoints, 29 % less a tb run), note 37 (generated nodesets for the model, half a model run), doc/notes/model.md failure 8; on 2 cores 295 CPU minutes come to about 150 minutes, past CI's 120 |
-| wake_logic_transistors | not built yet: the wake bench with the controller on transistors; it runs co-simulated (README, architecture notes) |
+| wake_logic_transistors | not built yet: the wake bench with the controller on transistors, as the plan has it; it runs co-simulated, because a run from pd release through WAKE with the controller on transistors crosses the switched rail's power-up, where such transients stop with "timestep too small" (Tool notes for namib-sense, "The controller on transistors"), and the controller alone took 313 s for one 25 us CONVERT cycle at ss in the signoff run of 2026-12-21 23:05 UTC, so six such runs of about 45 us with the analog on transistors beside it are estimated from that figure at about 14 CPU minutes each, 85 in all, against the 72 left under the 180-minute budget by that run's 108 |
 <!-- gen:pending_other:end -->
 
 The following limits apply to every figure above.
