@@ -483,7 +483,8 @@ the failures met at the level of the macro, the controller and the benches.
     same run's model bench took 3,779 s in all against 1,492 s before. Fix: model/gen_nodesets.py
     rerun on the present leaves. The same 40 samples at ss 0 °C then converged with no gmin
     stepping, and ss −40, ss 125, tt 125 and ff 125 °C gave no failed run (signoff sim,
-    2026-12-22 02:10 UTC). Circuit 1 still needs about two gmin steppings a run hot and cold.
+    2026-12-22 02:10 UTC). A run still needs about two gmin steppings hot and cold (82 in the 41
+    runs at ff 125 °C, 116 at ss −40 °C); which circuit of the deck needs them was not traced.
 58. **tb at tt 27 °C stopped at 2.24 ms with "timestep too small" on Q2 of the bias (CI run of commit
     7288dfe).** The same circuit converted at ff 125 and ss −40 °C, and the earlier clamp gave the
     same stop at ss −40 °C (note 56), so it follows the step sequence through the npn loop rather
