@@ -4,8 +4,9 @@ namib-sense is a BJT temperature sensor hard macro for industrial and automotive
 A core of npn13G2 transistors biased at a 1:8 current ratio gives ΔVBE and VBE0, and a second-order
 switched-capacitor incremental delta-sigma modulator converts X = k·ΔVBE/VBE0 in 162 cycles at
 fs = 40 kHz. Software turns the 14-bit result into a temperature. After a one-point trim at 30 °C the
-error is within ±2.0 °C (3σ) from −40 to 125 °C, and the macro draws less than 10 µA from a
-1.08 to 1.32 V supply. A power-down pin removes all but leakage currents.
+error is within ±2.0 °C (3σ) from −40 to 125 °C. The macro draws 6.83 µA at tt 27 °C and 1.20 V,
+and 23.42 µA at ff 125 °C and 1.32 V, the highest of the runs at commit 208ddb9 in section 6.1. A
+power-down pin removes all but leakage currents.
 
 ## 1. Description
 
